@@ -1,0 +1,60 @@
+* mudgm compliance bench
+* ---------------------------------------------------------------------------
+*  compliance.sp    output current against output voltage
+* ---------------------------------------------------------------------------
+.include ../spice/mudgm.spice
+.include fixture.spice
+
+.param vdd=1.08 trim=8
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+xtrim trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
+xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+
+* All sinks share one swept level and all sources another, each through its ammeter
+vsinks   sinks   0 0.6
+vsources sources 0 0.5
+vsink0   sinks isnk0   0
+vsink1   sinks isnk1   0
+vsink2   sinks isnk2   0
+vsink3   sinks isnk3   0
+vsource0 isrc0 sources 0
+vsource1 isrc1 sources 0
+
+.control
+* Sinks: 0.35 to 0.85 V against 0.6 V
+dc vsinks 0.35 0.85 0.01
+let nominal = 25
+let alive = 1
+foreach k 0 1 2 3
+  let alive = alive * (i(vsink$k)[nominal] ge 16e-6)
+end
+set alive = $&alive
+foreach k 0 1 2 3
+  if $alive = 0
+    echo "sink_pct = void (a sink is below 16 uA at 0.6 V)"
+  else
+    let sink_pct = 100 * vecmax(abs(i(vsink$k) / i(vsink$k)[nominal] - 1))
+    print sink_pct
+  end
+end
+
+* Sources: 0.2 to 0.73 V against 0.5 V
+dc vsources 0.2 0.73 0.01
+let nominal = 30
+let alive = 1
+foreach k 0 1
+  let alive = alive * (i(vsource$k)[nominal] ge 16e-6)
+end
+set alive = $&alive
+foreach k 0 1
+  if $alive = 0
+    echo "source_pct = void (a source is below 16 uA at 0.5 V)"
+  else
+    let source_pct = 100 * vecmax(abs(i(vsource$k) / i(vsource$k)[nominal] - 1))
+    print source_pct
+  end
+end
+.endc
+.end

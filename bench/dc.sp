@@ -1,0 +1,30 @@
+* mudgm dc bench
+* ---------------------------------------------------------------------------
+*  dc.sp    output currents from the all-off and starved states
+* ---------------------------------------------------------------------------
+.include ../spice/mudgm.spice
+.include fixture.spice
+
+.param vdd=1.2 trim=8 starved=0
+
+vsupply supply 0 {vdd}
+vload   load   0 {vdd}
+xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
+
+* Dead states: all-off (starved=0), and vcp high with vp pulled low (starved=1)
+.nodeset v(xtb.xdut.vp)={vdd * (1 - starved)} v(xtb.xdut.vn)={0.3 * starved}
++ v(xtb.xdut.vcp)={vdd} v(xtb.xdut.vcn)=0 v(xtb.xdut.vpf)={vdd * (1 - starved)}
++ v(xtb.xdut.vnr)=0 v(xtb.xdut.vnf)=0
+
+.control
+foreach state 0 1
+  alterparam starved=$state
+  reset
+  op
+  foreach k 0 1 2 3 4 5
+    let iout_ua = 1e6 * v(s$k)
+    print iout_ua
+  end
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+* mudgm filter bench
+* ---------------------------------------------------------------------------
+*  filter.sp    time constant of each gate filter with its load
+* ---------------------------------------------------------------------------
+.include ../spice/mudgm.spice
+.include fixture.spice
+
+.param vdd=1.2 trim=8
+
+vsupply supply 0 {vdd}
+vload   load   0 {vdd}
+xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
+
+* Small-signal probe into vp; it carries no dc current. The sink reference
+* copies vp onto vnr, so one probe excites both filters.
+iprobe 0 xtb.xdut.vp dc 0 ac 1u
+
+.control
+op
+let alive = 1
+foreach k 0 1 2 3 4 5
+  let alive = alive * (v(s$k) ge 16e-6)
+end
+set alive = $&alive
+
+ac dec 50 100 100meg
+let source_gain = mag(v(xtb.xdut.vpf) / v(xtb.xdut.vp))
+let sink_gain = mag(v(xtb.xdut.vnf) / v(xtb.xdut.vnr))
+meas ac source_corner when source_gain=0.70710678 fall=1
+meas ac sink_corner when sink_gain=0.70710678 fall=1
+
+* One pole: tau = 1 / (2 pi f) at the -3 dB frequency
+foreach corner source_corner sink_corner
+  if $alive = 0
+    echo "tau_us = void (an output is below 16 uA)"
+  else
+    let tau_us = 1e6 / (2 * pi * $corner)
+    print tau_us
+  end
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* mudgm mismatch bench
+* ---------------------------------------------------------------------------
+*  mismatch.sp    output pair differences of one mismatch sample
+* ---------------------------------------------------------------------------
+.include ../spice/mudgm.spice
+.include fixture.spice
+
+.param vdd=1.2 trim=8
+
+vsupply supply 0 {vdd}
+vload   load   0 {vdd}
+xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
+
+.control
+op
+let alive = 1
+foreach k 0 1 2 3 4 5
+  let alive = alive * (v(s$k) ge 16e-6)
+end
+
+* Signed differences in percent of the pair's mean, so the spread is the sigma
+if alive = 0
+  echo "sink_pair_pct = void (an output is below 16 uA)"
+  echo "source_pair_pct = void (an output is below 16 uA)"
+  echo "sink_source_pct = void (an output is below 16 uA)"
+else
+  let sink_pair_pct = 200 * (v(s0) - v(s1)) / (v(s0) + v(s1))
+  let source_pair_pct = 200 * (v(s4) - v(s5)) / (v(s4) + v(s5))
+  let sink_source_pct = 200 * (v(s0) - v(s4)) / (v(s0) + v(s4))
+  print sink_pair_pct source_pair_pct sink_source_pct
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+* ---------------------------------------------------------------------------
+*  mudgm.spice    top level of the constant-gm bias generator
+* ---------------------------------------------------------------------------
+* Hand-written. The five leaves are netlisted from xschem/ by the Makefile.
+
+.subckt mudgm vdd vss trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+
+* ---------------------------------------------------------------------------
+*  Blocks
+* ---------------------------------------------------------------------------
+xcore  vdd vss trim0 trim1 trim2 trim3 vcp vp vn                        mudgm_core
+xstart vdd vss vp vcp vn                                               mudgm_start
+xcas   vdd vss vp vn vcp vcn                                           mudgm_casbias
+xfilt  vdd vss vp vpf vnr vnf                                          mudgm_filter
+xbank  vdd vss vp vpf vnf vnr vcp vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_bank
+
+* ---------------------------------------------------------------------------
+*  Estimated wire loads between blocks
+* ---------------------------------------------------------------------------
+* The nets between blocks stay top-level routing, so these loads remain
+* after the leaves are drawn. Estimate: 0.1 fF/um over the run of each net.
+xwvp   vp  vss cparasitic c=50f
+xwvn   vn  vss cparasitic c=30f
+xwvcp  vcp vss cparasitic c=50f
+xwvcn  vcn vss cparasitic c=40f
+xwvnr  vnr vss cparasitic c=30f
+xwvpf  vpf vss cparasitic c=60f
+xwvnf  vnf vss cparasitic c=80f
+.ends

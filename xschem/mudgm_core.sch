@@ -1,0 +1,131 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------------------
+ mudgm_core.sch    beta-multiplier core with trimmed source resistor
+--------------------------------------------------------------} 0 -1100 0 0 0.4 0.4 {}
+T {1:1 mirror at gm/Id ~20,
+unit of every output PMOS} 920 -760 0 0 0.3 0.3 {}
+T {Wide cascodes on vcp for low Vdsat.
+The MP2 diode closes through MPC2.} 920 -640 0 0 0.3 0.3 {}
+T {MNC1 is a quarter of MN1 and lifts vn,
+so MN2 sits at about Vgs1} 0 -520 0 0 0.3 0.3 {}
+T {Cascode holds node c near vn - Vgs,
+so MN2 does not see vdd} 920 -520 0 0 0.3 0.3 {}
+T {K = 4, four separate MN1 units} 940 -300 0 0 0.3 0.3 {}
+T {Rs, 56 rppd units of 5u x 0.73u
+(about 52 ohm each), 41 base units
+then trim segments of 8, 4, 2 and 1} 0 -140 0 0 0.3 0.3 {}
+T {Each switch shorts its segment while
+its trim bit is high. Ron stays below
+5 ohm (a tenth of one unit) at every corner.} 1200 -40 0 0 0.3 0.3 {}
+
+C {iopin.sym} 260 -980 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 260 -950 0 0 {name=p2 lab=vss}
+C {ipin.sym} 100 -980 0 0 {name=p3 lab=trim0}
+C {ipin.sym} 100 -950 0 0 {name=p4 lab=trim1}
+C {ipin.sym} 100 -920 0 0 {name=p5 lab=trim2}
+C {ipin.sym} 100 -890 0 0 {name=p6 lab=trim3}
+C {ipin.sym} 100 -860 0 0 {name=p7 lab=vcp}
+C {opin.sym} 260 -920 0 0 {name=p8 lab=vp}
+C {opin.sym} 260 -890 0 0 {name=p9 lab=vn}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -720 0 0 {name=MP1 l=1.5u w=164u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -750 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 380 -720 0 0 {name=l2 lab=vp}
+C {lab_pin.sym} 420 -690 0 1 {name=l3 lab=a}
+C {lab_pin.sym} 420 -720 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -720 0 0 {name=MP2 l=1.5u w=164u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -750 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 680 -720 0 0 {name=l6 lab=vp}
+C {lab_pin.sym} 720 -690 0 1 {name=l7 lab=b}
+C {lab_pin.sym} 720 -720 0 1 {name=l8 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPC1 l=0.5u w=110u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -630 0 1 {name=l9 lab=a}
+C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=vcp}
+C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=vn}
+C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=MPC2 l=0.5u w=110u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -630 0 1 {name=l13 lab=b}
+C {lab_pin.sym} 680 -600 0 0 {name=l14 lab=vcp}
+C {lab_pin.sym} 720 -570 0 1 {name=l15 lab=vp}
+C {lab_pin.sym} 720 -600 0 1 {name=l16 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -480 0 0 {name=MNC1 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -510 0 1 {name=l17 lab=vn}
+C {lab_pin.sym} 380 -480 0 0 {name=l18 lab=vn}
+C {lab_pin.sym} 420 -450 0 1 {name=l19 lab=g}
+C {lab_pin.sym} 420 -480 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -360 0 0 {name=MN1 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -390 0 1 {name=l21 lab=g}
+C {lab_pin.sym} 380 -360 0 0 {name=l22 lab=g}
+C {lab_pin.sym} 420 -330 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 420 -360 0 1 {name=l24 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -480 0 0 {name=MNC2 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -510 0 1 {name=l25 lab=vp}
+C {lab_pin.sym} 680 -480 0 0 {name=l26 lab=vn}
+C {lab_pin.sym} 720 -450 0 1 {name=l27 lab=c}
+C {lab_pin.sym} 720 -480 0 1 {name=l28 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -360 0 0 {name=MN2A l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -390 0 1 {name=l29 lab=c}
+C {lab_pin.sym} 680 -360 0 0 {name=l30 lab=g}
+C {lab_pin.sym} 720 -330 0 1 {name=l31 lab=s}
+C {lab_pin.sym} 720 -360 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -360 0 0 {name=MN2B l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 -390 0 1 {name=l33 lab=c}
+C {lab_pin.sym} 920 -360 0 0 {name=l34 lab=g}
+C {lab_pin.sym} 960 -330 0 1 {name=l35 lab=s}
+C {lab_pin.sym} 960 -360 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -360 0 0 {name=MN2C l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 -390 0 1 {name=l37 lab=c}
+C {lab_pin.sym} 1160 -360 0 0 {name=l38 lab=g}
+C {lab_pin.sym} 1200 -330 0 1 {name=l39 lab=s}
+C {lab_pin.sym} 1200 -360 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -360 0 0 {name=MN2D l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1440 -390 0 1 {name=l41 lab=c}
+C {lab_pin.sym} 1400 -360 0 0 {name=l42 lab=g}
+C {lab_pin.sym} 1440 -330 0 1 {name=l43 lab=s}
+C {lab_pin.sym} 1440 -360 0 1 {name=l44 lab=vss}
+
+C {sg13g2_pr/rppd.sym} 700 -220 0 0 {name=RB[40:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -250 0 0 {name=l45 lab=s,rb[39:0]}
+C {lab_pin.sym} 700 -190 0 0 {name=l46 lab=rb[39:0],r8}
+C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R8[7:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -130 0 0 {name=l47 lab=r8,q8[6:0]}
+C {lab_pin.sym} 700 -70 0 0 {name=l48 lab=q8[6:0],r4}
+C {sg13g2_pr/rppd.sym} 700 20 0 0 {name=R4[3:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -10 0 0 {name=l49 lab=r4,q4[2:0]}
+C {lab_pin.sym} 700 50 0 0 {name=l50 lab=q4[2:0],r2}
+C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=R2[1:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 110 0 0 {name=l51 lab=r2,q2}
+C {lab_pin.sym} 700 170 0 0 {name=l52 lab=q2,r1}
+C {sg13g2_pr/rppd.sym} 700 260 0 0 {name=R1 w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 230 0 0 {name=l53 lab=r1}
+C {lab_pin.sym} 700 290 0 0 {name=l54 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=SW3 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=l55 lab=r8}
+C {lab_pin.sym} 980 -100 0 0 {name=l56 lab=trim3}
+C {lab_pin.sym} 1020 -70 0 1 {name=l57 lab=r4}
+C {lab_pin.sym} 1020 -100 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 20 0 0 {name=SW2 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -10 0 1 {name=l59 lab=r4}
+C {lab_pin.sym} 980 20 0 0 {name=l60 lab=trim2}
+C {lab_pin.sym} 1020 50 0 1 {name=l61 lab=r2}
+C {lab_pin.sym} 1020 20 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 140 0 0 {name=SW1 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 110 0 1 {name=l63 lab=r2}
+C {lab_pin.sym} 980 140 0 0 {name=l64 lab=trim1}
+C {lab_pin.sym} 1020 170 0 1 {name=l65 lab=r1}
+C {lab_pin.sym} 1020 140 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=SW0 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 230 0 1 {name=l67 lab=r1}
+C {lab_pin.sym} 980 260 0 0 {name=l68 lab=trim0}
+C {lab_pin.sym} 1020 290 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 1020 260 0 1 {name=l70 lab=vss}

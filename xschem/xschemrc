@@ -1,0 +1,7 @@
+# ---------------------------------------------------------------------------
+#  xschemrc    xschem setup for the mudgm leaves
+# ---------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

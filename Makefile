@@ -44,3 +44,16 @@ test: $(NETLIST)
 
 clean:
 	rm -rf build spec
+
+# ---------------------------------------------------------------------------
+#  Release crossings, outside CI
+# ---------------------------------------------------------------------------
+crossings: $(NETLIST)
+	tclsh tcl/crossings.tcl
+
+# ---------------------------------------------------------------------------
+#  Error-budget runs, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: budget
+budget: $(NETLIST)
+	tclsh tcl/budget.tcl

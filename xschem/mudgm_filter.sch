@@ -12,6 +12,10 @@ returns to vdd, the PMOS source rail.} 1240 -380 0 0 0.3 0.3 {}
 T {RP over an n-well on vdd, so its body
 capacitance returns to the same rail
 as the PMOS gate capacitors} 400 -470 0 0 0.25 0.25 {}
+T {Four 42u x 42u MIM units, about 10.6 pF a section, hold the
+kT/C tail and the core noise above 10 kHz within budget} 600 -620 0 0 0.25 0.25 {}
+T {RP 70u and RN 52u of rhigh give about 3.1 us typical and
+4.4 us slow with the gate load, short enough for start-up} 600 -560 0 0 0.25 0.25 {}
 T {Output NMOS gate filter,
 capacitor to vss} 1240 -180 0 0 0.3 0.3 {}
 
@@ -38,7 +42,7 @@ C {sg13g2_pr/cap_cmim.sym} 1080 -360 0 0 {name=CP4 model=cap_cmim w=42u l=42u m=
 C {lab_pin.sym} 1080 -390 0 0 {name=l9 lab=vpf}
 C {lab_pin.sym} 1080 -330 0 0 {name=l10 lab=vdd}
 
-C {sg13g2_pr/rhigh.sym} 400 -160 0 0 {name=RN w=0.5u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 -160 0 0 {name=RN w=0.5u l=52u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -190 0 0 {name=l11 lab=vnr}
 C {lab_pin.sym} 400 -130 0 0 {name=l12 lab=vnf}
 C {sg13g2_pr/cap_cmim.sym} 600 -160 0 0 {name=CN1 model=cap_cmim w=42u l=42u m=1 spiceprefix=X}

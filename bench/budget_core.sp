@@ -1,0 +1,132 @@
+* mudgm budget core bench
+* ---------------------------------------------------------------------------
+*  budget_core.sp    core gm times Rs, exponent and temperature
+* ---------------------------------------------------------------------------
+* Reference values for K = 4, beside the figures in the error budget:
+*   square law        gm1 Rs = 2 (1 - 1/sqrt(K)) = 1    a = 2
+*   weak inversion    gm1 Rs = ln K = 1.386             a = 1
+.include ../spice/mudgm.spice
+.include fixture.spice
+
+.param vdd=1.2 trim=8
+
+vsupply supply 0 {vdd}
+vload   load   0 {vdd}
+xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
+
+.control
+op
+let alive = 1
+foreach k 0 1 2 3 4 5
+  let alive = alive * (v(s$k) ge 16e-6)
+end
+set alive = $&alive
+
+* Trim code read back from the fixture's bit drives
+let code = (v(xtb.xtrim.bit0) + 2 * v(xtb.xtrim.bit1) + 4 * v(xtb.xtrim.bit2) +
++ 8 * v(xtb.xtrim.bit3)) / v(supply)
+let code = floor(code + 0.5)
+set code = $&code
+
+* ---------------------------------------------------------------------------
+*  Core operating point at the corner's code
+* ---------------------------------------------------------------------------
+* Rs is the voltage on node s over the current of the four MN2 units.
+let gm1 = @n.xtb.xdut.xcore.xmn1.nsg13_lv_nmos[gm]
+let id1 = @n.xtb.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
+let id2 = @n.xtb.xdut.xcore.xmn2a.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xmn2b.nsg13_lv_nmos[ids] +
++ @n.xtb.xdut.xcore.xmn2c.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xmn2d.nsg13_lv_nmos[ids]
+let rs_ohm = v(xtb.xdut.xcore.s) / id2
+let gm1_rs = gm1 * rs_ohm
+let gm_id_core = gm1 / id1
+let iout_ua = 1e6 * v(s0)
+let kick_leak_na = 1e9 * abs(@n.xtb.xdut.xstart.xmkn.nsg13_lv_pmos[ids])
+
+* Largest on-resistance of the trim switches that are on at this code
+let switch_ids = vector(4)
+let switch_vds = vector(4)
+let switch_ids[0] = abs(@n.xtb.xdut.xcore.xsw0.nsg13_lv_nmos[ids])
+let switch_ids[1] = abs(@n.xtb.xdut.xcore.xsw1.nsg13_lv_nmos[ids])
+let switch_ids[2] = abs(@n.xtb.xdut.xcore.xsw2.nsg13_lv_nmos[ids])
+let switch_ids[3] = abs(@n.xtb.xdut.xcore.xsw3.nsg13_lv_nmos[ids])
+let switch_vds[0] = abs(@n.xtb.xdut.xcore.xsw0.nsg13_lv_nmos[vds])
+let switch_vds[1] = abs(@n.xtb.xdut.xcore.xsw1.nsg13_lv_nmos[vds])
+let switch_vds[2] = abs(@n.xtb.xdut.xcore.xsw2.nsg13_lv_nmos[vds])
+let switch_vds[3] = abs(@n.xtb.xdut.xcore.xsw3.nsg13_lv_nmos[vds])
+let switch_ohm = 0
+foreach k 0 1 2 3
+  if switch_ids[$k] gt 1e-6
+    let resistance = switch_vds[$k] / switch_ids[$k]
+    if resistance gt switch_ohm
+      let switch_ohm = resistance
+    end
+  end
+end
+set centre = $curplot
+
+* ---------------------------------------------------------------------------
+*  Exponent a from the codes either side
+* ---------------------------------------------------------------------------
+* Each op opens a new plot, so every result is kept in its own plot and
+* read back by the plot's name.
+foreach step -1 1
+  let next = $code + $step
+  if next lt 0
+    let next = 0
+  end
+  if next gt 15
+    let next = 15
+  end
+  alterparam trim = $&next
+  reset
+  op
+  let id1 = @n.xtb.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
+  let id2 = @n.xtb.xdut.xcore.xmn2a.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xmn2b.nsg13_lv_nmos[ids] +
+  + @n.xtb.xdut.xcore.xmn2c.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xmn2d.nsg13_lv_nmos[ids]
+  let rs_ohm = v(xtb.xdut.xcore.s) / id2
+  if $step lt 0
+    set below = $curplot
+  else
+    set above = $curplot
+  end
+end
+
+* ---------------------------------------------------------------------------
+*  Output 0 over temperature at the corner's code
+* ---------------------------------------------------------------------------
+alterparam trim = $code
+reset
+dc temp 0 110 1
+let celsius = "temp-sweep"
+set sweep = $curplot
+
+* ---------------------------------------------------------------------------
+*  Core current over the supply range
+* ---------------------------------------------------------------------------
+* Node s is the core current times Rs, which the supply does not move.
+reset
+dc vsupply 1.08 1.32 0.01
+set rail = $curplot
+
+* ---------------------------------------------------------------------------
+*  Figures
+* ---------------------------------------------------------------------------
+setplot $centre
+if $alive = 0
+  foreach name gm1_rs gm_id_core rs_ohm iout_ua kick_leak_na switch_ohm exponent_a iout_0c_ua iout_27c_ua iout_110c_ua core_dvdd_pct
+    echo "$name = void (an output is below 16 uA)"
+  end
+else
+  print gm1_rs gm_id_core rs_ohm iout_ua kick_leak_na switch_ohm
+  let exponent_a = ln({$above}.id1 / {$below}.id1) / ln({$below}.rs_ohm / {$above}.rs_ohm)
+  print exponent_a
+  let iout_0c_ua = 1e6 * {$sweep}.v(s0)[0]
+  let iout_27c_ua = 1e6 * {$sweep}.v(s0)[27]
+  let iout_110c_ua = 1e6 * {$sweep}.v(s0)[110]
+  print iout_0c_ua iout_27c_ua iout_110c_ua
+  let core = {$rail}.v(xtb.xdut.xcore.s)
+  let core_dvdd_pct = 100 * (vecmax(core) - vecmin(core)) / core[12]
+  print core_dvdd_pct
+end
+.endc
+.end

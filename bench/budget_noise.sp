@@ -1,0 +1,40 @@
+* mudgm budget noise bench
+* ---------------------------------------------------------------------------
+*  budget_noise.sp    noise generators of one sink and one source
+* ---------------------------------------------------------------------------
+* tcl/noise_split.tcl reads the listings below from run.log and splits each
+* output's integrated noise by block.
+.include ../spice/mudgm.spice
+.include fixture.spice
+
+.param vdd=1.2 trim=8
+
+* The ac value only names vsupply as the noise input; nothing is injected.
+vsupply supply 0 {vdd} ac 1
+vload   load   0 {vdd}
+xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
+
+.control
+op
+let alive = 1
+foreach k 0 1 2 3 4 5
+  let alive = alive * (v(s$k) ge 16e-6)
+end
+set alive = $&alive
+
+* Output 0 stands for the sinks and output 4 for the sources. The last
+* argument of noise lists every generator's integrated contribution.
+if $alive = 0
+  echo "sink_total_na = void (an output is below 16 uA)"
+  echo "source_total_na = void (an output is below 16 uA)"
+else
+  echo "noise class sink"
+  noise v(s0) vsupply dec 20 10k 10meg 1
+  print all
+
+  echo "noise class source"
+  noise v(s4) vsupply dec 20 10k 10meg 1
+  print all
+end
+.endc
+.end

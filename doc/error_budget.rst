@@ -1,0 +1,125 @@
+..
+   ---------------------------------------------------------------------------
+    error_budget.rst    noise, accuracy and supply budgets by block
+   ---------------------------------------------------------------------------
+
+##################
+mudgm error budget
+##################
+
+The budget splits noise, accuracy after trim and supply sensitivity among
+the blocks, from simulation of the schematic netlists. Core, noise and
+temperature figures come from ``make budget`` (runs/budget.txt). Row figures
+come from ``signoff run signoff/mudgm.toml`` and ``make crossings``
+(runs/crossings.txt). Slow is ss with wcs passives at 0 C and fast is ff
+with bcs passives at 110 C. Slow and fast run at the codes that the trim
+bench picks at 27 C (11 and 4) unless code 8 is stated.
+
+1. Core operating point
+=======================
+
+The square-law current of the beta multiplier is
+Iout = 2/(unCox (W/L)N Rs^2) (1 - 1/sqrt(K))^2, which gives gm1 Rs = 1 and
+I ~ Rs^-a with a = 2 for K = 4. In weak inversion gm1 Rs = ln K = 1.386 and
+a = 1. The simulated values are given below, with a taken from the codes on
+either side of the corner's code.
+
+========  ======  ==========  ========  ========  ======
+Corner    Code    gm1/Id      Rs        gm1 Rs    a
+========  ======  ==========  ========  ========  ======
+tt        8       22.1 /V     2492 Ohm  1.094     1.212
+slow      11      24.7 /V     2521 Ohm  1.094     1.207
+fast      4       15.9 /V     2474 Ohm  1.067     1.231
+========  ======  ==========  ========  ========  ======
+
+gm1 Rs stays within 2.5 % over the corners, so gm1 follows 1/Rs. The
+exponent a of 1.2 sets the trim steps of section 3. MN1 runs at gm/Id of 22
+at typical and 16 at fast, the weak end of moderate inversion.
+
+2. Current over corners and temperature
+=======================================
+
+The current of output 0 (a sink) at the corner's supply is listed below, at
+code 8 and at the trimmed code. It rises with temperature by about the weak
+inversion law, about 52 % from 0 to 110 C at a fixed code.
+
+==============  ======  ========  ========  =========
+Process, R, C   Code    0 C       27 C      110 C
+==============  ======  ========  ========  =========
+tt, typ         8       17.96 uA  20.06 uA  27.37 uA
+ss, wcs         8       16.38 uA  18.30 uA  24.88 uA
+ss, wcs         11      17.64 uA  19.72 uA  26.88 uA
+ff, bcs         8       19.67 uA  21.99 uA  30.44 uA
+ff, bcs         4       17.89 uA  19.98 uA  27.64 uA
+==============  ======  ========  ========  =========
+
+At code 8 the fast corner gives 30.44 uA against the 30 uA top of the
+function row, and the trimmed code brings it to 27.64 uA. The code-8 spread
+at 27 C is -8.8 % to +9.6 % over these corners. The crossings ss with bcs and
+ff with wcs trim to codes 4 and 12.
+
+3. Accuracy after trim
+======================
+
+Each output must lie within 4 % of 20 uA after trim at 27 C. The trim bench
+picks the code nearest 20 uA on ISNK0, and every other output follows it.
+The contributions below are the simulated ones.
+
+===============================  ========  ====================================
+Contribution                     Budget    Simulated
+===============================  ========  ====================================
+Trim resolution, half a step     1.5 %     steps 2.0 to 2.9 %, so at most 1.46 %
+Sink against source, systematic  1.0 %     0.9 % tt, 0.45 % slow, 1.26 % fast
+Switch on-resistance drift       0.5 %     Ron 2.5 to 3.0 Ohm, at most 0.07 %
+Margin                           1.0 %     1.21 % left at the worst corner
+Total                            4.0 %     worst output 19.63 uA (-1.8 %)
+===============================  ========  ====================================
+
+The sink-to-source offset at fast is above its 1.0 % line, and it is covered
+by the unused part of the trim resolution. It comes from the NMOS output
+cascodes, whose Vds offset against the reference diode grows at 110 C. Over
+the trim range the code-0 and code-15 currents are 0.833 and 1.207 times
+the code-8 current at typical.
+
+4. Supply sensitivity
+=====================
+
+The output current may change by 2 % over 1.08 to 1.32 V. The core current
+is read from node s (I Rs), the outputs from the supply bench, with the
+consumers on the swept rail.
+
+===================================  ========  ============================
+Contribution                         Budget    Simulated, worst corner
+===================================  ========  ============================
+Core line regulation                 0.6 %     0.51 % (slow)
+Output Vds through the consumer      0.4 %     0.43 % on the sinks (slow)
+Cascode bias tracking                0.3 %     0.02 % (sources over core)
+Start-up leakage into vn             0.2 %     0.12 nA at fast, negligible
+Total, sinks                         2.0 %     0.94 % (slow)
+Total, sources                       2.0 %     0.53 % (slow)
+===================================  ========  ============================
+
+5. Noise
+========
+
+Each output may carry 25 nA rms from 10 kHz to 10 MHz. The split below is
+the integrated output noise by block from .noise contributions at the fast
+corner, code 4, summed in quadrature. The split of the kit's OSDI devices
+uses their component lines, because the per-device totals that ngspice
+prints for them are not rms values.
+
+=======================  ========  ===========  =============
+Block                    Budget    Sink         Source
+=======================  ========  ===========  =============
+Output mirror, cascode   10 nA     7.30 nA      10.66 nA
+Filter resistor          9 nA      5.94 nA      7.80 nA
+Core and sink reference  14 nA     4.49 nA      4.48 nA
+Cascode bias             3 nA      1.59 nA      0.97 nA
+Start-up                 none      0.03 nA      0.09 nA
+Consumer and bench       none      0.11 nA      0.05 nA
+Total                    19.9 nA   10.54 nA     13.98 nA
+=======================  ========  ===========  =============
+
+The core and sink reference line is 4.15 nA from the core and 1.68 nA from
+the reference branch on the sinks. The noise bench finds at most 14.73 nA
+over every corner, on the sources at fast with code 8.

@@ -65,7 +65,7 @@ The table below holds one row for each finding.
      - Output mirrors at gm/Id about 20 with long channels, cascodes at a
        quarter of their inversion level, vcp drop in rppd, vcn from
        replicas of the sink stack (see note 3 of design_failures.rst).
-     - Compliance bench at 1.08 V: sinks 0.43 to 0.52 %, sources 0.07 to
+     - Compliance bench at 1.08 V: sinks 0.43 to 0.52 %, sources 0.06 to
        0.18 % at tt, slow, fast and both crossings. Mismatch bench, 30
        samples: sigma 0.42 % (sinks), 0.53 % (sources), 0.68 % (sink to
        source).

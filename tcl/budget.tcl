@@ -3,6 +3,8 @@
 #  budget.tcl    error-budget runs at the trimmed and mid codes
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] record.tcl]
+
 set config  bench/budget.toml
 set record  runs/budget.txt
 
@@ -58,8 +60,4 @@ foreach {corner code benches} $runs {
     lappend lines ""
 }
 
-file mkdir [file dirname $record]
-set channel [open $record w]
-puts -nonewline $channel [join $lines \n]
-close $channel
-puts [join $lines \n]
+write_record $record $lines

@@ -3,6 +3,8 @@
 #  crossings.tcl    trim and bench runs at the release crossings
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] record.tcl]
+
 set config   bench/crossings.toml
 set record   runs/crossings.txt
 set corners  {slow_bcs fast_wcs}
@@ -59,11 +61,7 @@ foreach corner $corners {
     lappend lines ""
 }
 
-file mkdir [file dirname $record]
-set channel [open $record w]
-puts -nonewline $channel [join $lines \n]
-close $channel
-puts [join $lines \n]
+write_record $record $lines
 
 # A missed binding row is recorded above and fails the target.
 foreach line $lines {

@@ -110,7 +110,7 @@ are written to runs/.
 
 | Folder   | Contents                                                       |
 |----------|----------------------------------------------------------------|
-| xschem/  | the five leaf schematics, hand-drawn                           |
+| xschem/  | the five leaf schematics, hand-written                         |
 | spice/   | the top level, hand-written SPICE                              |
 | bench/   | ngspice decks, the trim command bench and the test fixture     |
 | tcl/     | trim search, result parsing and run drivers                    |

@@ -3,24 +3,19 @@
 #  budget.tcl    error-budget runs at the trimmed and mid codes
 # ---------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] record.tcl]
+source [file join [file dirname [info script]] runs.tcl]
 
 set config  bench/budget.toml
 set record  runs/budget.txt
 
-# Codes picked by the trim bench at 27 C, then the code-8 runs
-set runs {
-    tt   8  {budget_core budget_noise}
-    slow 11 {budget_core budget_noise}
-    fast 4  {budget_core budget_noise}
-    slow 8  {budget_core}
-    fast 8  {budget_core}
+# Each corner at the code that the trim bench picks at 27 C, then slow and
+# fast at the mid code
+set runs {}
+foreach corner {tt slow fast} {
+    lappend runs $corner [lindex [picked_code signoff/mudgm.toml $corner] 0] \
+        {budget_core budget_noise}
 }
-
-proc fail {message} {
-    puts stderr "budget: $message"
-    exit 1
-}
+lappend runs slow 8 {budget_core} fast 8 {budget_core}
 
 # Runs signoff sim and returns what it printed. These benches judge no row,
 # so any exit other than 0 is a failed run.

@@ -108,3 +108,17 @@ budget: $(NETLIST) $(LAYOUT)
 .PHONY: mismatch
 mismatch: $(NETLIST)
 	tclsh tcl/mismatch.tcl
+
+# ---------------------------------------------------------------------------
+#  Datasheet plots, outside CI
+# ---------------------------------------------------------------------------
+# gnuplot comes from Debian where it is missing, through sudo only when make
+# does not run as root.
+.PHONY: plots
+plots: $(NETLIST) $(LAYOUT) pictures
+	@command -v gnuplot > /dev/null || { \
+	    sudo=; [ "$$(id -u)" = 0 ] || sudo=sudo; \
+	    install="$$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox"; \
+	    $$install || { $$sudo apt-get update -q && $$install; }; \
+	}
+	tclsh tcl/plots.tcl

@@ -178,3 +178,31 @@ script:
   Metal2 is needed.
 * LU.a in the core, where a single n-well tie left the cascode row more than
   20 um away. A second tie runs under the cascode row.
+
+15. Cold operating point of the model sweep at ff and 0 C
+=========================================================
+
+The first model bench ran one ``dc`` sweep per code, from 0 C and 1.08 V
+upwards. At fast (ff, bcs) the cold operating point of code 1 at 0 C and
+1.08 V failed gmin and source stepping, ngspice fell back to a transient
+operating point, and the sweep then lost its whole 1.32 V leg without an
+error. Each code now starts from a cold point at 27 C, which every corner
+solves, and walks to 110 C and down to 0 C in steps of 20.75 C and 13.5 C.
+The bench counts the rows of each sweep and fails on a short one.
+
+16. A dead generator found alive by the model sweep
+===================================================
+
+The first case for the dead-state test removed the start-up and set
+``.nodeset`` at the all-off state, as the dc bench does. The ``dc`` sweep of
+the model bench still found the live state at every point, so the case
+tested nothing. The case now clamps vp to vdd and vn to vss through 1 ohm in
+place of the start-up, which holds every output below 0.02 uA.
+
+17. Void budget figures read as numbers
+=======================================
+
+``make budget`` stopped on a void figure only where signoff sim printed
+"= void", but signoff sim prints a voided figure as ``NAME=none``, so a void
+figure would have gone into runs/budget.txt. The driver now stops on both
+forms. runs/budget.txt holds no void figure.

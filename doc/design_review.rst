@@ -122,15 +122,23 @@ The table below holds one row for each finding.
        both supply ends and 0, 27 and 110 C, points outside its fitting set
        included. The simulated range is 0.833 to 1.207 times the code-8
        current, not 0.80 to 1.175.
-     - Not built yet. The rule stands in the model row of signoff/pending.
+     - Model bench in ``signoff run signoff/mudgm.toml``: worst error over
+       the 96 points 1.04 % at tt, 0.96 % at slow and 1.42 % at fast. The
+       planted faults trim_gate_swap (SW3 and SW2 gates swapped in the core)
+       and model_trim_order (trim bits reversed in the model) fail the model
+       rows with 18.7 % and 25.2 %.
    * - R3-1
      - The model grid falls under the 16 uA guard: slow codes 0 to 7 at
        0 C and tt codes 0 to 3 are live at 13.7 to 15.9 uA.
      - serious
-     - The model bench is to judge its grid against the dead states (every
-       output above a few uA) and the DC-solution test of R3-4, and to sweep
-       temperature and supply inside one ngspice run.
-     - Not built yet. The rule stands in the model row of signoff/pending.
+     - The model bench judges every point against the dead states (each
+       output above 5 uA) and the DC-solution test of R3-4 (both filter
+       drops under 1 mV), and sweeps supply and temperature with ``dc``
+       inside one ngspice run for the fitting set and one for the grid.
+     - Model bench at tt, slow and fast: no void point. tests/model_dead.test
+       clamps vp to vdd and vn to vss in place of the start-up, and the bench
+       voids all 63 fitting points (0.02 uA and less) and fails.
+       tests/model.test voids a dead and an unsettled point.
    * - R3-2
      - After trim the vcp drop follows the rppd corner, leaving MPOC 88 mV
        at ff with wcs resistors, 110 C and 1.08 V.

@@ -45,7 +45,8 @@ foreach {corner code benches} $runs {
             fail "signoff sim printed no line for $bench at $corner:\n$output"
         }
     }
-    if {[regexp -line {^.*= *void.*$} $output line]} {
+    # signoff sim prints a voided figure as NAME=none.
+    if {[regexp -line {^.*=\s*(none|void)\M.*$} $output line]} {
         fail "a figure is void at $corner, code $code: $line"
     }
     lappend lines "$corner, trim code $code"

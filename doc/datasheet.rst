@@ -1,0 +1,493 @@
+..
+   ---------------------------------------------------------------------------
+    datasheet.rst    mudgm constant-gm bias generator datasheet
+   ---------------------------------------------------------------------------
+
+###############################################
+mudgm constant-gm bias current generator
+###############################################
+
+1. Description
+==============
+
+mudgm delivers four 20 uA sinks and two 20 uA sources to the clock
+synthesizer, SerDes front end and thermal sensors of an inference
+accelerator. It is built on IHP SG13G2 with sg13_lv devices and runs from a
+1.08 to 1.32 V analog rail over 0 to 110 C. Output current noise is at most
+25 nA rms from 10 kHz to 10 MHz on each output.
+
+The current is set by a self-biased beta multiplier. A cascoded PMOS 1:1
+mirror sits over an NMOS pair of ratio K = 4 with an rppd source resistor Rs,
+so that the gm of the NMOS pair, and of an NMOS consumer biased from it,
+follows 1/Rs. The core devices sit at the weak end of moderate inversion,
+where the current goes as Rs to the power -1.2 and rises by about 52 % from
+0 to 110 C at a fixed code. A 4-bit static trim shorts segments of Rs to set
+20 uA at 27 C on each die.
+
+Four blocks surround the core. A start-up senses a 1/10 copy of the core
+current and, until it flows, raises vn and pulls vcp low, then draws under
+1 uA. A cascode bias sets vcp by an rppd drop. An rhigh and cap_cmim filter
+on the output mirror gates, with its PMOS capacitor returned to VDD, sets
+the noise bandwidth. The bank holds four cascoded NMOS sinks and two
+cascoded PMOS sources, with a sink reference whose shifted cascode stack
+biases the sink cascodes.
+
+2. Pins
+=======
+
+The pins are listed below, all referred to VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V analog rail
+   * - VSS
+     - supply
+     - ground and substrate
+   * - TRIM[3:0]
+     - input
+     - static trim code, CMOS levels on VDD, code 8 is mid range
+   * - ISNK[3:0]
+     - output
+     - 20 uA sinks, current flows into the pin
+   * - ISRC[1:0]
+     - output
+     - 20 uA sources, current flows out of the pin
+
+3. Electrical characteristics
+=============================
+
+The conditions of every row are a supply of 1.08 to 1.32 V, 0 to 110 C and
+the trim code of the corner. The corners are tt (1.2 V, 27 C, code 8), slow
+(ss with wcs passives, 1.08 V, 0 C, code 11) and fast (ff with bcs passives,
+1.32 V, 110 C, code 4). Each output drives the diode-connected input of its
+consumer and 1 pF of wire, and the supply comes through 10 ohm.
+
+The table below gives each row of the specification, the locked limit and
+the worst value over every output and the three corners. Every figure comes
+from ``signoff run signoff/mudgm.toml`` with the core, start-up and cascode
+bias extracted from their layouts (capacitance only) and the filter and bank
+as schematics, which the table calls drawn. signoff's report says "met on
+the schematic" for these rows, because the filter and bank have no layout.
+The mismatch rows run 30 fixed-seed samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 14 10 10 12
+
+   * - Row
+     - Condition
+     - Limit
+     - Worst
+     - Corner
+     - Netlist
+   * - function_tt
+     - each output, code 8, tt
+     - 19.2 to 20.8 uA
+     - 19.88
+     - tt
+     - drawn
+   * - function
+     - each output, at the corner
+     - 16 to 30 uA
+     - 17.47
+     - slow
+     - drawn
+   * - noise
+     - each output, .noise, 10 kHz to 10 MHz
+     - at most 25 nA rms
+     - 13.90
+     - fast
+     - drawn
+   * - trim
+     - each output after the trim search, 27 C
+     - 19.2 to 20.8 uA
+     - 19.74
+     - fast
+     - drawn
+   * - supply
+     - change over 1.08 to 1.32 V, each output
+     - at most 2 %
+     - 1.00
+     - slow
+     - drawn
+   * - mismatch_sinks
+     - sigma between two sinks
+     - at most 1 %
+     - 0.52
+     - tt
+     - drawn
+   * - mismatch_sources
+     - sigma between the two sources
+     - at most 1 %
+     - 0.37
+     - tt
+     - drawn
+   * - mismatch_sink_source
+     - sigma between a sink and a source
+     - at most 1 %
+     - 0.63
+     - tt
+     - drawn
+   * - startup
+     - error 50 us after a 1 us or 100 us ramp
+     - at most 1 %
+     - 0.012
+     - slow
+     - drawn
+   * - startup_alive
+     - each output 50 us after each ramp
+     - at least 16 uA
+     - 17.47
+     - slow
+     - drawn
+   * - compliance_sink
+     - 0.35 to 0.85 V against 0.6 V, 1.08 V supply
+     - at most 1 %
+     - 0.73
+     - fast
+     - drawn
+   * - compliance_source
+     - 0.2 to 0.73 V against 0.5 V, 1.08 V supply
+     - at most 1 %
+     - 0.13
+     - slow
+     - drawn
+   * - supply_current
+     - less the delivered outputs, tt
+     - at most 100 uA
+     - 64.4
+     - tt
+     - drawn
+   * - startup_idle
+     - start-up current once the loop runs
+     - at most 1 uA
+     - 0.34
+     - fast
+     - drawn
+   * - filter_tau
+     - each gate filter with its gate load
+     - at most 10 us
+     - 4.42
+     - slow
+     - drawn
+   * - loop_gain
+     - core positive-feedback loop, 1 Hz to 10 GHz
+     - at most -2 dB
+     - -6.26
+     - fast
+     - drawn
+   * - model_icarus
+     - model against transistors, 96 points
+     - at most 2 %
+     - 1.42
+     - fast
+     - drawn
+   * - model_verilator
+     - model against transistors, 96 points
+     - at most 2 %
+     - 1.42
+     - fast
+     - drawn
+   * - gm_temperature
+     - replica NMOS consumer gm, 0 to 110 C, stretch
+     - at most 8 %
+     - 3.79
+     - slow
+     - drawn
+   * - psr_1mhz
+     - output current per volt of supply at 1 MHz, stretch
+     - at most 2 uA/V
+     - 1.49
+     - slow
+     - drawn
+
+Three rows of the project's own cover a supply ramp of 10 ms at every
+corner, as a chip's rail can ramp for milliseconds. They are listed below
+from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 14 10 16
+
+   * - Row
+     - Condition
+     - Limit
+     - Worst
+     - Corner
+   * - startup_ramp_10ms
+     - error 50 us after a 10 ms ramp
+     - at most 1 %
+     - 0
+     - every
+   * - startup_ramp_10ms_alive
+     - each output 50 us after the 10 ms ramp
+     - at least 16 uA
+     - 17.47
+     - slow
+   * - kick_rearm
+     - kick edges with the rail inside 1.08 to 1.32 V
+     - at most 0
+     - 0
+     - every
+
+``make crossings`` (runs/crossings.txt) repeats every bench at ss with bcs
+resistors at 0 C and at ff with wcs, ff with bcs and ss with wcs at 110 C,
+all at 1.08 V and each trimmed at 27 C first. Every binding row is met
+there. ``make mismatch`` (runs/mismatch.txt, schematic) runs 300 samples at
+each corner and gives sigmas of at most 0.62 % between sinks, 0.43 %
+between sources and 0.76 % between a sink and a source.
+
+4. Trim
+=======
+
+Rs is 56 equal rppd units of 5 um by 0.73 um, about 52 ohm each. 41 units
+are always in series, followed by segments of 8, 4, 2 and 1 units. An NMOS
+switch (240 um by 0.13 um) across each segment shorts it while its trim bit
+is high, with under 5 ohm on, so Rs holds 56 minus the code in units. Code 0
+gives the least current and code 15 the most.
+
+The step between neighbouring codes and the range are given below, from the
+trim bench at 27 C (``signoff run``, core, start-up and cascode bias
+extracted). The steps grow towards code 15 because Rs shrinks, and are
+largest where several bits change at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 14 14
+
+   * - Corner
+     - Code picked
+     - Code 0
+     - Code 15
+     - Least step
+     - Largest step
+   * - tt
+     - 8
+     - 16.56 uA
+     - 23.98 uA
+     - 2.05 %
+     - 2.92 %
+   * - slow
+     - 12
+     - 15.10 uA
+     - 21.84 uA
+     - 2.03 %
+     - 2.91 %
+   * - fast
+     - 4
+     - 18.16 uA
+     - 26.33 uA
+     - 2.05 %
+     - 2.94 %
+
+The code is chosen on each die at 27 C as the one whose outputs lie nearest
+20 uA (tcl/trim.tcl). The picked codes run from 4 to 12 over the corners
+and the crossings of runs/crossings.txt, so at least three codes remain at
+either end. With a step under 3 %, the trimmed current lies within 1.5 % of
+20 uA before mismatch.
+
+5. Application
+==============
+
+Each sink pin connects to the diode-connected PMOS input of a consumer whose
+source sits on VDD, and each source pin to the diode-connected NMOS input of
+a consumer whose source sits on VSS. The sink holds its current within 1 %
+from 0.35 to 0.85 V on its pin and the source from 0.2 to 0.73 V, at a
+1.08 V supply. The 1 % knee lies near 0.3 V for a sink and 0.9 V for a
+source (doc/plot_compliance.png). An unused output may be tied to its own
+rail, VDD for a sink and VSS for a source, where both still carry their
+current (doc/plot_compliance.png).
+
+The trim pins are static and must be tied or driven to full CMOS levels on
+VDD before the generator is used. The generator draws at most 64.4 uA of its
+own at typical, besides the 120 uA that it delivers. No reference voltage,
+clock or enable is needed. The start-up brings the outputs within 1 % of
+their final values within 50 us after a supply ramp of 1 us, 100 us or
+10 ms.
+
+Note that the sources overshoot while the rail is still below the operating
+range. On a 100 us ramp at slow the kick drives a source to about 140 uA
+with VDD near 0.89 V, and the pulse decays in about 30 us, before the rail
+reaches 1.08 V (doc/plot_startup.png). A consumer that must not see this
+pulse is held off until the rail is good.
+
+The output current rises with temperature, as the gm of an NMOS consumer
+biased from a sink or source stays within 3.8 % of its 27 C value from 0 to
+110 C. The gate filters (time constant at most 4.4 us, a pole near 36 kHz)
+remove most of the core's noise above 100 kHz (doc/plot_noise.png).
+
+6. Layout
+=========
+
+The core, start-up and cascode bias are drawn, each by one Magic Tcl script
+under layout/ that places the kit's PCells. Each is clean in the kit's DRC
+and matches its schematic in LVS through signoff, and its row is simulated
+with the cell extracted (capacitance only). The filter and bank are
+schematics with estimated wire loads. The drawn cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 48
+
+   * - Cell
+     - Area
+     - Wiring
+     - Picture
+   * - mudgm_core
+     - 10,674 um2
+     - 698 fF
+     - doc/mudgm_core.png
+   * - mudgm_start
+     - 339 um2
+     - 29 fF
+     - doc/mudgm_start.png
+   * - mudgm_casbias
+     - 699 um2
+     - 45 fF
+     - doc/mudgm_casbias.png
+
+The core places MN2A, MN2B, MN1, MN2C and MN2D in one row between dummies,
+the K-ratio pair in common centroid. MP1 and MP2 are interdigitated in one
+16-finger diffusion, and the PMOS cascodes alternate as ABBAABBAAB. The 56
+rppd units of Rs lie in one row with a dummy at each end, beside the four
+trim switches. tcl/check_rules.tcl measures the latch-up tie distance (LU.b)
+and the wide-line spacing rules on the drawn cells besides the kit's deck.
+The farthest N+ lies 11.3 um from a substrate tie against 20 um allowed.
+
+7. Model
+========
+
+model/mudgm.sv is a real-number SystemVerilog model of the six output
+currents against supply, temperature and trim code. Each output follows
+
+   I = I8 (R(code) / R8)^-a (T / T0)^b (1 + s (VDD - Vnom))
+
+where R(code) is the unit count of Rs (56 minus the code), R8 is 48 units,
+T0 is 300.15 K and I8 the current at code 8, 27 C and Vnom. The sinks and
+the sources each take their own I8, a, b and s, as real inputs of the
+module. It runs unchanged in Icarus Verilog (``iverilog -g2012``) and in
+Verilator (``verilator --binary``).
+
+The model bench (bench/model.tcl) takes the figures at each corner's process
+and supply from transistor runs at codes 0, 8 and 15 at 27 C, code 8 at 0
+and 110 C, and code 8 at 1.08 and 1.32 V. It then compares the model with
+transistor runs at every code, both supply ends and 0, 27 and 110 C, 96
+points of which at least 90 lie outside the fitting set. A point in a dead state
+(any output under 5 uA) or off a DC solution voids the run. The fitted
+figures and the worst error are given below, from ``signoff run``, with the
+core, start-up and cascode bias extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 12 8 8 10 12 8 8 10 12
+
+   * - Corner
+     - Vnom
+     - I8 sink
+     - a
+     - b
+     - s
+     - I8 source
+     - a
+     - b
+     - s
+     - Worst error
+   * - tt
+     - 1.2 V
+     - 19.88 uA
+     - 1.187
+     - 1.258
+     - 0.034 /V
+     - 19.89 uA
+     - 1.192
+     - 1.258
+     - 0.019 /V
+     - 1.04 %
+   * - slow
+     - 1.08 V
+     - 18.12 uA
+     - 1.183
+     - 1.249
+     - 0.041 /V
+     - 18.21 uA
+     - 1.186
+     - 1.245
+     - 0.022 /V
+     - 0.96 %
+   * - fast
+     - 1.32 V
+     - 21.80 uA
+     - 1.192
+     - 1.300
+     - 0.029 /V
+     - 21.74 uA
+     - 1.198
+     - 1.298
+     - 0.016 /V
+     - 1.42 %
+
+Icarus and Verilator give the same error to the printed digit. The worst
+error lies at code 0 and 0 C at every corner, where the exponent a drifts
+with temperature, which the law leaves out. Curves that CI does not run, such
+as the current over temperature at every code, can be drawn from the model
+with these figures and are then labelled as model results.
+
+8. Typical curves
+=================
+
+Each plot below is made by ``make plots`` (tcl/plots.tcl) from transistor
+runs with the core, start-up and cascode bias extracted and the filter and
+bank schematic. Each names the corner and the command that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Plot
+     - Content
+   * - doc/plot_temperature.png
+     - sink 0 current from 0 to 110 C at tt, codes 0, 4, 8, 12 and 15
+       (17.79, 19.88 and 27.10 uA at code 8 at 0, 27 and 110 C)
+   * - doc/plot_trim.png
+     - sink 0 current against code at 27 C at tt, slow and fast, and the
+       step from the code below
+   * - doc/plot_noise.png
+     - noise density of sink 0 and source 0 at fast (about 61 pA/rtHz at
+       1 kHz, 3.0 and 4.1 pA/rtHz at 1 MHz)
+   * - doc/plot_compliance.png
+     - sink 0 and source 0 current against pin voltage at 1.08 V, tt and
+       slow
+   * - doc/plot_startup.png
+     - VDD, sink 0 and source 0 at slow for the 1 us and 100 us ramps
+
+9. Open items
+=============
+
+The items below stay open in signoff/pending with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - Reason
+   * - sink_source_offset
+     - The mean sink to source offset of 300 samples is -0.11 % at tt,
+       -0.63 % at slow and +0.43 % at fast (``make mismatch``, schematic),
+       against 0.3 % at every corner. Three recorded attempts are in
+       doc/design_failures.rst note 10. The sink output resistance would
+       have to double. The locked row mismatch_sink_source (sigma) is met.
+   * - function_code_slow
+     - The trim bench picks code 12 at slow with the cells extracted, where
+       the locked corner holds code 11 from the schematic. Row function is
+       met at both codes (17.47 uA at 11 and 17.97 uA at 12).
+   * - psr_1mhz_crossing
+     - The stretch row psr_1mhz is met at tt, slow and fast and missed at
+       the ss/bcs crossing with 2.82 uA/V on the sources.

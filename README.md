@@ -50,9 +50,10 @@ The generator has the following pins, all referred to VSS.
 | ISNK[3:0] | output    | 20 uA sinks, current flows into the pin             |
 | ISRC[1:0] | output    | 20 uA sources, current flows out of the pin         |
 
-Each code step raises the output current by 2.0 to 2.9 %, and the range is
-0.833 to 1.207 times the code-8 current (trim bench at the typical corner,
-schematic first cut).
+Each code step raises the output current by 2.05 to 2.92 %, and the range
+is 0.833 to 1.206 times the code-8 current (trim bench at the typical
+corner, core, start-up and cascode bias extracted). doc/datasheet.rst is the
+datasheet, with the trim, the application, the layout and the model.
 
 ## 3 Results
 
@@ -60,8 +61,10 @@ The table below is from `signoff run signoff/mudgm.toml` at the locked
 corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 11) and
 fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with the core, start-up
 and cascode bias extracted from their layouts (capacitance only) and the
-filter and bank as schematics, which the Netlist column calls drawn. Worst is
-the worst value over every output, corner and ramp. The last three rows are
+filter and bank as schematics, which the Netlist column calls drawn.
+signoff's own report says "met on the schematic" for these rows, because two
+of the five leaves have no layout. Worst is the worst value over every
+output, corner and ramp. The last three rows are
 the project's own, beyond the locked limits.
 
 | Row                     | Limit            | Worst    | Corner      | Netlist   | Status                 |
@@ -82,8 +85,8 @@ the project's own, beyond the locked limits.
 | startup_idle            | at most 1 uA     | 0.34     | fast        | drawn     | met                    |
 | filter_tau              | at most 10 us    | 4.42     | slow        | drawn     | met                    |
 | loop_gain               | at most -2 dB    | -6.26    | fast        | drawn     | met                    |
-| model_icarus            | at most 2 %      | none     |             |           | pending, not built     |
-| model_verilator         | at most 2 %      | none     |             |           | pending, not built     |
+| model_icarus            | at most 2 %      | 1.42     | fast        | drawn     | met                    |
+| model_verilator         | at most 2 %      | 1.42     | fast        | drawn     | met                    |
 | gm_temperature          | at most 8 %      | 3.79     | slow, 27 C  | drawn     | met (stretch)          |
 | psr_1mhz                | at most 2 uA/V   | 1.49     | slow        | drawn     | met (stretch)          |
 | startup_ramp_10ms       | at most 1 %      | 0        | every       | drawn     | met                    |
@@ -116,6 +119,17 @@ records the mean and sigma of each pair in runs/mismatch.txt. The sinks run
 fast, which is listed as open. Every open item, with its reason, is in
 signoff/pending.
 
+Each configuration also plants the faults below in a copy of the project
+and requires the named check to fail. The figures are from the same runs
+as the results table.
+
+| Fault            | Slip                                                      | Caught by                              |
+|------------------|-----------------------------------------------------------|----------------------------------------|
+| kick_phase       | start-up kick gate on its own inverter output             | function_tt, 23.9 uA at tt             |
+| trim_gate_swap   | trim3 and trim2 on each other's switch in the core        | model_icarus, 18.7 % at fast           |
+| model_trim_order | trim bits taken in reverse order in the model             | model_verilator, 25.2 % at slow        |
+| core_unit_source | sources of the K-ratio unit MN2C strapped to vss (layout) | LVS of signoff/mudgm_core.toml         |
+
 ## 4 Use
 
 The project needs the sign-off command `signoff`, installed on the machine,
@@ -132,7 +146,9 @@ OPEN means that everything that failed stands in signoff/pending.
 
 `make crossings`, `make budget` and `make mismatch` are longer runs outside
 CI, whose results are written to runs/. `make pictures` renews the views of
-the drawn cells in doc/ with the KLayout module of $PYTHON_EXE.
+the drawn cells in doc/ with the KLayout module of $PYTHON_EXE, and
+`make plots` renews the datasheet's curves in doc/ from transistor runs with
+gnuplot, which it installs from Debian's packages where it is missing.
 
 ## 5 Files
 
@@ -141,9 +157,10 @@ the drawn cells in doc/ with the KLayout module of $PYTHON_EXE.
 | xschem/  | the five leaf schematics, hand-written                         |
 | spice/   | the top level, hand-written SPICE                              |
 | layout/  | Magic Tcl of the drawn cells, the shape export and the snapshot |
-| bench/   | ngspice decks, the trim command bench and the test fixture     |
-| tcl/     | trim search, result parsing, mismatch statistics, layout rules and run drivers |
+| bench/   | ngspice decks, the trim and model command benches, the test fixture and the plot decks |
+| model/   | real-number SystemVerilog model and its testbench              |
+| tcl/     | trim search, model fit, result parsing, mismatch statistics, layout rules and run drivers |
 | tests/   | tcltest suite, its made-up cases and the planted faults        |
 | signoff/ | sign-off configuration, locked limits and the pending list     |
-| doc/     | error budget, design review, design failures and cell views    |
+| doc/     | datasheet, error budget, design review, design failures, plots and cell views |
 | runs/    | recorded results of the longer runs                            |

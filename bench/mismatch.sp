@@ -31,6 +31,30 @@ if filter_offset_mv ge 1
   set reason = "unsettled filter nodes"
 end
 
+* A DC solution carries no capacitor current, so each ammeter reads its
+* consumer's own drain current. The fallback's trapezoidal steps once left
+* 2.2 uA of ringing in a wire capacitor with every node settled.
+let consumer_a = vector(6)
+let consumer_a[0] = @n.xtb.xsink0.xinput.nsg13_lv_pmos[ids]
+let consumer_a[1] = @n.xtb.xsink1.xinput.nsg13_lv_pmos[ids]
+let consumer_a[2] = @n.xtb.xsink2.xinput.nsg13_lv_pmos[ids]
+let consumer_a[3] = @n.xtb.xsink3.xinput.nsg13_lv_pmos[ids]
+let consumer_a[4] = @n.xtb.xsrc0.xinput.nsg13_lv_nmos[ids]
+let consumer_a[5] = @n.xtb.xsrc1.xinput.nsg13_lv_nmos[ids]
+let stray_a = 0
+foreach k 0 1 2 3 4 5
+  let stray = abs(v(s$k) - consumer_a[$k])
+  if stray gt stray_a
+    let stray_a = stray
+  end
+end
+let stray_na = 1e9 * stray_a
+print stray_na
+if stray_na ge 1
+  set alive = 0
+  set reason = "ammeter and consumer currents disagree"
+end
+
 * Signed differences in percent of the pair's mean, so the spread is the sigma
 if $alive = 0
   echo "sink_pair_pct = void ($reason)"

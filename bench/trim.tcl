@@ -55,13 +55,14 @@ proc write_deck {name title code control} {
             [file join $root bench fixture.spice]] {
         puts $channel ".include [file normalize $include]"
     }
+    puts $channel ".options method=gear"
     puts $channel ".param code=$code"
     puts $channel "vsupply supply 0 {vdd}"
     puts $channel "vload   load   0 {vdd}"
     puts $channel "xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={code}"
     puts $channel ".control"
     puts $channel "set num_threads=1"
-    # The 200 us fallback operating point of signoff/mudgm.toml
+    # The gear method and 200 us fallback operating point of signoff/mudgm.toml
     puts $channel "optran 1 1 1 100n 200u 0"
     puts $channel [string trim $control]
     puts $channel ".endc"

@@ -102,13 +102,13 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - noise
      - each output, .noise, 10 kHz to 10 MHz
      - at most 25 nA rms
-     - 13.90
+     - 13.87
      - fast
      - drawn
    * - trim
      - each output after the trim search, 27 C
      - 19.2 to 20.8 uA
-     - 19.74
+     - 19.73
      - fast
      - drawn
    * - supply
@@ -120,19 +120,19 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - mismatch_sinks
      - sigma between two sinks
      - at most 1 %
-     - 0.52
+     - 0.50
      - tt
      - drawn
    * - mismatch_sources
      - sigma between the two sources
      - at most 1 %
-     - 0.37
+     - 0.36
      - tt
      - drawn
    * - mismatch_sink_source
      - sigma between a sink and a source
      - at most 1 %
-     - 0.63
+     - 0.66
      - tt
      - drawn
    * - startup
@@ -174,14 +174,14 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - filter_tau
      - each gate filter with its gate load
      - at most 10 us
-     - 4.42
+     - 4.40
      - slow
      - drawn
    * - loop_gain
      - core positive-feedback loop, 1 Hz to 10 GHz
      - at most -2 dB
-     - -6.26
-     - fast
+     - -6.18
+     - tt
      - drawn
    * - model_icarus
      - model against transistors, 96 points
@@ -204,8 +204,8 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - psr_1mhz
      - output current per volt of supply at 1 MHz, stretch
      - at most 2 uA/V
-     - 1.49
-     - slow
+     - 1.31
+     - fast
      - drawn
 
 Three rows of the project's own cover a supply ramp of 10 ms at every
@@ -240,7 +240,7 @@ from the same run.
 ``make crossings`` (runs/crossings.txt) repeats every bench at ss with bcs
 resistors at 0 C and at ff with wcs, ff with bcs and ss with wcs at 110 C,
 all at 1.08 V and each trimmed at 27 C first. Every binding row is met
-there. ``make mismatch`` (runs/mismatch.txt, schematic) runs 300 samples at
+there, and so is the stretch row psr_1mhz (at most 1.66 uA/V, at ss/bcs). ``make mismatch`` (runs/mismatch.txt, schematic) runs 300 samples at
 each corner and gives sigmas of at most 0.62 % between sinks, 0.43 %
 between sources and 0.76 % between a sink and a source.
 
@@ -313,10 +313,10 @@ their final values within 50 us after a supply ramp of 1 us, 100 us or
 10 ms.
 
 Note that the sources overshoot while the rail is still below the operating
-range. On a 100 us ramp at slow the kick drives a source to about 140 uA
-with VDD near 0.89 V, and the pulse decays in about 30 us, before the rail
-reaches 1.08 V (doc/plot_startup.png). A consumer that must not see this
-pulse is held off until the rail is good.
+range. On a 100 us ramp at slow a source rises to 27.6 uA with VDD at
+0.77 V, against 17.6 uA once settled, and comes back within 1 % before the
+rail reaches 1.08 V (doc/plot_startup.png). A consumer that must not see
+this is held off until the rail is good.
 
 The output current rises with temperature, as the gm of an NMOS consumer
 biased from a sink or source stays within 3.8 % of its 27 C value from 0 to
@@ -488,6 +488,3 @@ The items below stay open in signoff/pending with their reasons.
      - The trim bench picks code 12 at slow with the cells extracted, where
        the locked corner holds code 11 from the schematic. Row function is
        met at both codes (17.47 uA at 11 and 17.97 uA at 12).
-   * - psr_1mhz_crossing
-     - The stretch row psr_1mhz is met at tt, slow and fast and missed at
-       the ss/bcs crossing with 2.82 uA/V on the sources.

@@ -206,3 +206,42 @@ place of the start-up, which holds every output below 0.02 uA.
 "= void", but signoff sim prints a voided figure as ``NAME=none``, so a void
 figure would have gone into runs/budget.txt. The driver now stops on both
 forms. runs/budget.txt holds no void figure.
+
+18. Supply coupling at 1 MHz at the ss/bcs crossing
+===================================================
+
+``make crossings`` read psr_1mhz of 2.82 uA/V on the sources at ss with bcs
+resistors, 0 C and 1.08 V (code 5), against 1.49 uA/V at slow. An .ac run
+put 7.8 % of the ripple between VDD and vcp at both corners, so the coupling
+to vcp was unchanged and the sources were more sensitive to it. The bcs drop
+across RP1 to RP3 is the smaller one and leaves MPO0 and MPO1 nearer triode,
+which is taken as the reason. vn carried 2.3 % of the ripple, which MNB in
+the cascode bias turns into a current through RP1 to RP3, and this is taken
+as the source of the vcp ripple. Three attempts were run on the crossing:
+
+* The filter resistor of the source gates (RP, rhigh) doubled in length
+  to 140 um: 2.73 uA/V, so the source gates were not the path.
+* A second 2.6 pF MIM from vcp to VDD: 2.12 uA/V, vcp ripple 5.7 %.
+* A third 2.6 pF MIM (CPC to CPC3, 7.9 pF): 1.66 uA/V, vcp ripple 4.4 %.
+
+The bank now holds CPC to CPC3. At the locked corners psr_1mhz is at most
+1.31 uA/V (fast), and every crossing of runs/crossings.txt meets it.
+
+19. Fallback operating points with ringing ammeters
+===================================================
+
+After CPC2 and CPC3 were added, ``make mismatch`` stopped at slow sample
+298, whose gmin stepping, source stepping and 200 us transient operating
+point all failed. With a 300 us fallback and a 100 us supply ramp, or with
+a 10 ns first step, the fallback finished with both filter drops near
+0.02 mV and the source pin within 0.01 mV of the DC solution that a
+``.nodeset`` run found. The source ammeter still read 19.71 uA and
+17.78 uA where the consumer carried 17.46 uA, so the filter-resistor test
+passed a point that was not a DC solution. The difference is current in the
+1 pF wire capacitor left by the trapezoidal steps at the end of the
+fallback, since with ``method=gear`` the same fallback reads 17.465 uA on
+the ammeter and in the consumer. Every configuration now sets
+``method=gear``, and the mismatch bench also voids a sample whose ammeters
+and consumer drain currents disagree by 1 nA or more (0.015 nA at a DC
+solution). tests/dc_solution.test forces a 200 us trapezoidal fallback at
+tt and sees 3.0 uA of disagreement void all three pair figures.

@@ -163,9 +163,13 @@ The table below holds one row for each finding.
        unless both filter resistors drop less than 1 mV (a DC solution
        leaves 0.03 to 0.11 mV). The fallback transient is lengthened to
        200 us, 45 time constants of the slowest filter, through ``[spice]
-       init``.
+       init``. The fallback integrates with gear, and the mismatch bench
+       also voids a sample whose ammeters and consumers disagree by 1 nA
+       (design_failures.rst note 19).
      - tests/dc_solution.test forces a 2 us transient operating point and
-       the dc bench voids all 12 outputs (204 to 219 mV across the filter).
+       the dc bench voids all 12 outputs (207 to 224 mV across the filter),
+       and forces a 200 us trapezoidal one in the mismatch bench, which
+       voids all three pair figures (3.0 uA of ammeter disagreement).
        Before the fallback was lengthened, ``make mismatch`` voided slow
        sample 121 (82 mV) and ``signoff run`` voided tt sample 19 (23 mV).
        After it, ``make mismatch`` (runs/mismatch.txt) voids none of 300
@@ -203,10 +207,11 @@ The table below holds one row for each finding.
        cascode gates, and the 60 fF wire on vpf to VSS against 10.6 pF to
        VDD put 0.57 % on the source gates (2.1 uA/V). vcp and vpf are now
        routed between VDD shields, and CPC (2.6 pF MIM) returns vcp to VDD
-       at the sources.
-     - psr bench: at most 1.49 uA/V at slow, met at tt, slow and fast.
-       ``make crossings``: 2.82 uA/V at ss/bcs, 0 C, missed there and
-       recorded.
+       at the sources. The miss at ss/bcs (2.82 uA/V) was closed by two more
+       MIMs on vcp, 7.9 pF in all (design_failures.rst note 18).
+     - psr bench: at most 1.31 uA/V (fast), met at tt, slow and fast.
+       ``make crossings``: at most 1.66 uA/V, at ss/bcs, 0 C, met at every
+       crossing (runs/crossings.txt).
    * - R4-1
      - The fixes of R3-6 and R3-7 changed the architecture: the sink
        cascodes take vnrt from the reference stack through a local loop

@@ -115,18 +115,18 @@ prints for them are not rms values.
 =======================  ========  ===========  =============
 Block                    Budget    Sink         Source
 =======================  ========  ===========  =============
-Output mirror, cascode   10 nA     7.23 nA      10.65 nA
+Output mirror, cascode   10 nA     7.23 nA      10.66 nA
 Filter resistor          9 nA      5.75 nA      7.75 nA
-Core and sink reference  14 nA     4.84 nA      4.38 nA
-Cascode bias             3 nA      0.05 nA      0.65 nA
-Start-up                 none      0.04 nA      0.05 nA
+Core and sink reference  14 nA     4.83 nA      4.29 nA
+Cascode bias             3 nA      0.02 nA      0.42 nA
+Start-up                 none      0.04 nA      0.03 nA
 Consumer and bench       none      0.10 nA      0.05 nA
-Total                    19.9 nA   10.43 nA     13.90 nA
+Total                    19.9 nA   10.43 nA     13.87 nA
 =======================  ========  ===========  =============
 
-The core and sink reference line is 4.34 nA from the core and 2.15 nA from
+The core and sink reference line is 4.32 nA from the core and 2.15 nA from
 the reference branch on the sinks. The cascode bias line holds the vcp
-decoupling capacitor of the bank as well. The sinks' cascodes take their
+decoupling capacitors of the bank as well. The sinks' cascodes take their
 gate from the reference stack, so the cascode bias no longer reaches them.
-``signoff run`` finds at most 13.90 nA over the three corners, on the
+``signoff run`` finds at most 13.87 nA over the three corners, on the
 sources at fast.

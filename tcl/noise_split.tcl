@@ -13,7 +13,7 @@ namespace eval mudgm::noise {
     variable blocks {
         core      {^xtb\.xdut\.xcore\.}
         startup   {^xtb\.xdut\.xstart\.}
-        cascode   {^xtb\.xdut\.(xcas|xbank\.xcpc)\.}
+        cascode   {^xtb\.xdut\.(xcas|xbank\.xcpc[0-9]*)\.}
         filter    {^xtb\.xdut\.xfilt\.}
         reference {^xtb\.xdut\.xbank\.(xm(pr|prc|nr|nrc|nrd)|xrsh)\.}
         output    {^xtb\.xdut\.xbank\.xm(o|oc|po|poc)[0-9]+\.}

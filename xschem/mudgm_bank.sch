@@ -16,10 +16,11 @@ voltage is mostly replicated. MNRD (2 of the 11 fingers)
 closes the diode and carries the current that drops
 about 0.25 V across RSH. 90u+20u at 10u fingers, the
 same finger as MOC0 to MOC3.} 0 -200 0 0 0.25 0.25 {}
-T {CPC returns vcp to VDD at the sources, so supply
+T {CPC to CPC3 return vcp to VDD at the sources, so supply
 ripple reaches the cascode gates and sources alike.
-42u x 42u, 2.6 pF, against about 0.5 pF of gate and
-wire load to ground on vcp} 1600 -1000 0 0 0.25 0.25 {}
+Three 42u x 42u, 7.9 pF, against the vn ripple that MNB
+turns into a current through RP. At ss with bcs resistors
+MPO0 and MPO1 sit near triode and feel it most.} 1600 -1000 0 0 0.25 0.25 {}
 T {Four sinks, MO0 to MO3 on vnf (one MNR unit each)
 with cascodes MOC0 to MOC3 on vnrt} 660 -300 0 0 0.3 0.3 {}
 T {MNR and MO0 to MO3 are 96u/4u: gm/Id about 20, and
@@ -80,6 +81,12 @@ C {lab_pin.sym} 500 -610 0 0 {name=l70 lab=vnrt}
 C {sg13g2_pr/cap_cmim.sym} 1600 -880 0 0 {name=CPC model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -910 0 0 {name=l71 lab=vcp}
 C {lab_pin.sym} 1600 -850 0 0 {name=l72 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1700 -880 0 0 {name=CPC2 model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 -910 0 0 {name=l73 lab=vcp}
+C {lab_pin.sym} 1700 -850 0 0 {name=l74 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1800 -880 0 0 {name=CPC3 model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -910 0 0 {name=l75 lab=vcp}
+C {lab_pin.sym} 1800 -850 0 0 {name=l76 lab=vdd}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -520 0 0 {name=MOC0 l=2u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -550 0 1 {name=l17 lab=isnk0}

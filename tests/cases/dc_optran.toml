@@ -14,3 +14,7 @@ schematic = "build/xschem/{cell}.spice"
 [[bench]]
 name = "dc"
 deck = "build/tests/dc_optran.sp"
+
+# The integration method of signoff/mudgm.toml
+[spice]
+options = "method=gear"

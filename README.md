@@ -71,24 +71,24 @@ the project's own, beyond the locked limits.
 |-------------------------|------------------|----------|-------------|-----------|------------------------|
 | function_tt             | 19.2 to 20.8 uA  | 19.88    | tt          | drawn     | met                    |
 | function                | 16 to 30 uA      | 17.47    | slow        | drawn     | met                    |
-| noise                   | at most 25 nA    | 13.90    | fast        | drawn     | met                    |
-| trim                    | 19.2 to 20.8 uA  | 19.74    | fast, 27 C  | drawn     | met                    |
+| noise                   | at most 25 nA    | 13.87    | fast        | drawn     | met                    |
+| trim                    | 19.2 to 20.8 uA  | 19.73    | fast, 27 C  | drawn     | met                    |
 | supply                  | at most 2 %      | 1.00     | slow        | drawn     | met                    |
-| mismatch_sinks          | at most 1 %      | 0.52     | tt, 30 runs | drawn     | met                    |
-| mismatch_sources        | at most 1 %      | 0.37     | tt, 30 runs | drawn     | met                    |
-| mismatch_sink_source    | at most 1 %      | 0.63     | tt, 30 runs | drawn     | met                    |
+| mismatch_sinks          | at most 1 %      | 0.50     | tt, 30 runs | drawn     | met                    |
+| mismatch_sources        | at most 1 %      | 0.36     | tt, 30 runs | drawn     | met                    |
+| mismatch_sink_source    | at most 1 %      | 0.66     | tt, 30 runs | drawn     | met                    |
 | startup                 | at most 1 %      | 0.012    | slow        | drawn     | met                    |
 | startup_alive           | at least 16 uA   | 17.47    | slow        | drawn     | met                    |
 | compliance_sink         | at most 1 %      | 0.73     | fast        | drawn     | met                    |
 | compliance_source       | at most 1 %      | 0.13     | slow        | drawn     | met                    |
 | supply_current          | at most 100 uA   | 64.4     | tt          | drawn     | met                    |
 | startup_idle            | at most 1 uA     | 0.34     | fast        | drawn     | met                    |
-| filter_tau              | at most 10 us    | 4.42     | slow        | drawn     | met                    |
-| loop_gain               | at most -2 dB    | -6.26    | fast        | drawn     | met                    |
+| filter_tau              | at most 10 us    | 4.40     | slow        | drawn     | met                    |
+| loop_gain               | at most -2 dB    | -6.18    | tt          | drawn     | met                    |
 | model_icarus            | at most 2 %      | 1.42     | fast        | drawn     | met                    |
 | model_verilator         | at most 2 %      | 1.42     | fast        | drawn     | met                    |
 | gm_temperature          | at most 8 %      | 3.79     | slow, 27 C  | drawn     | met (stretch)          |
-| psr_1mhz                | at most 2 uA/V   | 1.49     | slow        | drawn     | met (stretch)          |
+| psr_1mhz                | at most 2 uA/V   | 1.31     | fast        | drawn     | met (stretch)          |
 | startup_ramp_10ms       | at most 1 %      | 0        | every       | drawn     | met                    |
 | startup_ramp_10ms_alive | at least 16 uA   | 17.47    | slow        | drawn     | met                    |
 | kick_rearm              | at most 0 edges  | 0        | every       | drawn     | met                    |
@@ -111,8 +111,8 @@ together in signoff/mudgm.toml.
 `make crossings` repeats every bench at ss with bcs resistors (0 C), ff
 with wcs resistors (110 C), ff with bcs resistors (110 C) and ss with wcs
 resistors (110 C), all at 1.08 V and each trimmed first, and records the
-result in runs/crossings.txt. Every binding row is met there, and psr_1mhz
-misses at ss/bcs with 2.82 uA/V.
+result in runs/crossings.txt. Every binding row is met there, and so is the
+stretch row psr_1mhz (at most 1.66 uA/V, at ss/bcs).
 `make mismatch` runs 300 samples at each corner on the schematic and
 records the mean and sigma of each pair in runs/mismatch.txt. The sinks run
 0.11 % below the sources at tt, 0.63 % below at slow and 0.43 % above at
@@ -133,9 +133,10 @@ as the results table.
 ## 4 Use
 
 The project needs the sign-off command `signoff`, installed on the machine,
-besides ngspice, xschem, Magic, tclsh and the IHP SG13G2 PDK under PDK_ROOT. Only
-a last line of SIGNOFF PASS from `signoff run` is signed off, and SIGNOFF
-OPEN means that everything that failed stands in signoff/pending.
+besides ngspice, xschem, Magic, tclsh, Icarus Verilog, Verilator and the IHP
+SG13G2 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off, and SIGNOFF OPEN means that everything that
+failed stands in signoff/pending.
 
 | Command       | What it does                                                        |
 |---------------|---------------------------------------------------------------------|

@@ -3,9 +3,9 @@
     datasheet.rst    mudgm constant-gm bias generator datasheet
    ---------------------------------------------------------------------------
 
-###############################################
+########################################
 mudgm constant-gm bias current generator
-###############################################
+########################################
 
 1. Description
 ==============
@@ -240,9 +240,10 @@ from the same run.
 ``make crossings`` (runs/crossings.txt) repeats every bench at ss with bcs
 resistors at 0 C and at ff with wcs, ff with bcs and ss with wcs at 110 C,
 all at 1.08 V and each trimmed at 27 C first. Every binding row is met
-there, and so is the stretch row psr_1mhz (at most 1.66 uA/V, at ss/bcs). ``make mismatch`` (runs/mismatch.txt, schematic) runs 300 samples at
-each corner and gives sigmas of at most 0.62 % between sinks, 0.43 %
-between sources and 0.76 % between a sink and a source.
+there, and so is the stretch row psr_1mhz (at most 1.66 uA/V, at
+ss/bcs). ``make mismatch`` (runs/mismatch.txt, schematic) runs 300 samples
+at each corner and gives sigmas of at most 0.61 % between sinks, 0.43 %
+between sources and 0.74 % between a sink and a source.
 
 4. Trim
 =======
@@ -303,7 +304,7 @@ from 0.35 to 0.85 V on its pin and the source from 0.2 to 0.73 V, at a
 1.08 V supply. The 1 % knee lies near 0.3 V for a sink and 0.9 V for a
 source (doc/plot_compliance.png). An unused output may be tied to its own
 rail, VDD for a sink and VSS for a source, where both still carry their
-current (doc/plot_compliance.png).
+current.
 
 The trim pins are static and must be tied or driven to full CMOS levels on
 VDD before the generator is used. The generator draws at most 64.4 uA of its
@@ -379,10 +380,10 @@ The model bench (bench/model.tcl) takes the figures at each corner's process
 and supply from transistor runs at codes 0, 8 and 15 at 27 C, code 8 at 0
 and 110 C, and code 8 at 1.08 and 1.32 V. It then compares the model with
 transistor runs at every code, both supply ends and 0, 27 and 110 C, 96
-points of which at least 90 lie outside the fitting set. A point in a dead state
-(any output under 5 uA) or off a DC solution voids the run. The fitted
-figures and the worst error are given below, from ``signoff run``, with the
-core, start-up and cascode bias extracted.
+points of which at least 90 lie outside the fitting set. A point in a dead
+state (any output under 5 uA) or off a DC solution voids the run. The
+fitted figures and the worst error are given below, from ``signoff run``,
+with the core, start-up and cascode bias extracted.
 
 .. list-table::
    :header-rows: 1
@@ -479,8 +480,8 @@ The items below stay open in signoff/pending with their reasons.
    * - Item
      - Reason
    * - sink_source_offset
-     - The mean sink to source offset of 300 samples is -0.11 % at tt,
-       -0.63 % at slow and +0.43 % at fast (``make mismatch``, schematic),
+     - The mean sink to source offset of 300 samples is -0.12 % at tt,
+       -0.64 % at slow and +0.43 % at fast (``make mismatch``, schematic),
        against 0.3 % at every corner. Three recorded attempts are in
        doc/design_failures.rst note 10. The sink output resistance would
        have to double. The locked row mismatch_sink_source (sigma) is met.

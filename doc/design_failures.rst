@@ -242,6 +242,8 @@ passed a point that was not a DC solution. The difference is current in the
 fallback, since with ``method=gear`` the same fallback reads 17.465 uA on
 the ammeter and in the consumer. Every configuration now sets
 ``method=gear``, and the mismatch bench also voids a sample whose ammeters
-and consumer drain currents disagree by 1 nA or more (0.015 nA at a DC
-solution). tests/dc_solution.test forces a 200 us trapezoidal fallback at
+and consumer drain currents disagree by 200 nA (1 %) or more. At a DC
+solution they agree within Newton's tolerance, at most 62 nA over the 900
+samples of ``make mismatch``. A first limit of 1 nA voided six of those
+samples, each solved by gmin stepping. tests/dc_solution.test forces a 200 us trapezoidal fallback at
 tt and sees 3.0 uA of disagreement void all three pair figures.

@@ -164,7 +164,7 @@ The table below holds one row for each finding.
        leaves 0.03 to 0.11 mV). The fallback transient is lengthened to
        200 us, 45 time constants of the slowest filter, through ``[spice]
        init``. The fallback integrates with gear, and the mismatch bench
-       also voids a sample whose ammeters and consumers disagree by 1 nA
+       also voids a sample whose ammeters and consumers disagree by 200 nA
        (design_failures.rst note 19).
      - tests/dc_solution.test forces a 2 us transient operating point and
        the dc bench voids all 12 outputs (207 to 224 mV across the filter),
@@ -196,7 +196,7 @@ The table below holds one row for each finding.
        cascode MNRC drains 0.25 V above vnrt through RSH. Three attempts are
        recorded in note 10 of design_failures.rst.
      - Still open and listed in signoff/pending. ``make mismatch`` means over
-       300 samples: -0.11 % at tt, -0.63 % at slow, +0.43 % at fast, against
+       300 samples: -0.12 % at tt, -0.64 % at slow, +0.43 % at fast, against
        0.3 %. The spread over the corners follows the sink output
        resistance (about 2.4 MOhm at fast), which would have to double.
    * - R3-7

@@ -115,7 +115,7 @@ result in runs/crossings.txt. Every binding row is met there, and so is the
 stretch row psr_1mhz (at most 1.66 uA/V, at ss/bcs).
 `make mismatch` runs 300 samples at each corner on the schematic and
 records the mean and sigma of each pair in runs/mismatch.txt. The sinks run
-0.11 % below the sources at tt, 0.63 % below at slow and 0.43 % above at
+0.12 % below the sources at tt, 0.64 % below at slow and 0.43 % above at
 fast, which is listed as open. Every open item, with its reason, is in
 signoff/pending.
 

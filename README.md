@@ -99,7 +99,7 @@ is from `signoff run` on each of them.
 
 | Configuration             | DRC   | LVS   | Area        | Row                                  | Verdict |
 |---------------------------|-------|-------|-------------|--------------------------------------|---------|
-| signoff/mudgm_core.toml   | clean | match | 10,674 um2  | loop_gain -6.26 dB (fast)            | PASS    |
+| signoff/mudgm_core.toml   | clean | match | 10,674 um2  | loop_gain -6.18 dB (tt)              | PASS    |
 | signoff/mudgm_start.toml  | clean | match | 339 um2     | startup_idle 0.34 uA (fast)          | PASS    |
 | signoff/mudgm_casbias.toml| clean | match | 699 um2     | compliance_sink 0.73 % (fast)        | PASS    |
 

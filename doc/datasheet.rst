@@ -108,7 +108,7 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - trim
      - each output after the trim search, 27 C
      - 19.2 to 20.8 uA
-     - 19.73
+     - 19.74
      - fast
      - drawn
    * - supply
@@ -132,7 +132,7 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - mismatch_sink_source
      - sigma between a sink and a source
      - at most 1 %
-     - 0.66
+     - 0.65
      - tt
      - drawn
    * - startup

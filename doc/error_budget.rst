@@ -75,7 +75,7 @@ Trim resolution, half a step     1.5 %     steps 2.0 to 2.9 %, so at most 1.46 %
 Sink against source, systematic  1.0 %     -0.12 % tt, -0.64 % slow, +0.43 % fast
 Switch on-resistance drift       0.5 %     Ron 2.5 to 3.0 Ohm, at most 0.07 %
 Margin                           1.0 %     1.83 % left at the worst corner
-Total                            4.0 %     worst output 19.73 uA (-1.4 %)
+Total                            4.0 %     worst output 19.74 uA (-1.3 %)
 ===============================  ========  ====================================
 
 The sink-to-source offsets are the means of 300 mismatch samples

@@ -57,26 +57,27 @@ datasheet, with the trim, the application, the layout and the model.
 
 ## 3 Results
 
-The table below is from `signoff run signoff/mudgm.toml` at the locked
+The table below is from `signoff run signoff/mudgm.toml` in `.ci/run` on a
+clean clone, which took 5 min 8 s for all four configurations, at the locked
 corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 11) and
 fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with the core, start-up
 and cascode bias extracted from their layouts (capacitance only) and the
 filter and bank as schematics, which the Netlist column calls drawn.
 signoff's own report says "met on the schematic" for these rows, because two
 of the five leaves have no layout. Worst is the worst value over every
-output, corner and ramp. The last three rows are
-the project's own, beyond the locked limits.
+output, corner and ramp. The last three rows are the project's own, beyond
+the locked limits.
 
 | Row                     | Limit            | Worst    | Corner      | Netlist   | Status                 |
 |-------------------------|------------------|----------|-------------|-----------|------------------------|
 | function_tt             | 19.2 to 20.8 uA  | 19.88    | tt          | drawn     | met                    |
 | function                | 16 to 30 uA      | 17.47    | slow        | drawn     | met                    |
 | noise                   | at most 25 nA    | 13.87    | fast        | drawn     | met                    |
-| trim                    | 19.2 to 20.8 uA  | 19.73    | fast, 27 C  | drawn     | met                    |
+| trim                    | 19.2 to 20.8 uA  | 19.74    | fast, 27 C  | drawn     | met                    |
 | supply                  | at most 2 %      | 1.00     | slow        | drawn     | met                    |
 | mismatch_sinks          | at most 1 %      | 0.50     | tt, 30 runs | drawn     | met                    |
 | mismatch_sources        | at most 1 %      | 0.36     | tt, 30 runs | drawn     | met                    |
-| mismatch_sink_source    | at most 1 %      | 0.66     | tt, 30 runs | drawn     | met                    |
+| mismatch_sink_source    | at most 1 %      | 0.65     | tt, 30 runs | drawn     | met                    |
 | startup                 | at most 1 %      | 0.012    | slow        | drawn     | met                    |
 | startup_alive           | at least 16 uA   | 17.47    | slow        | drawn     | met                    |
 | compliance_sink         | at most 1 %      | 0.73     | fast        | drawn     | met                    |

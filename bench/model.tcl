@@ -75,7 +75,7 @@ set context "corner $env(SIGNOFF_CORNER), process $env(SIGNOFF_PROCESS)"
 # solves it, and walks out to 110 C and down to 0 C in steps. The load of
 # the sink consumers follows the swept supply.
 proc write_deck {name codes} {
-    global env root work probes sweep context
+    global env root work probes sweep context supplies
     set path [file join $work $name.sp]
     set channel [open $path w]
     puts $channel "mudgm model points, $context"
@@ -95,7 +95,6 @@ proc write_deck {name codes} {
     puts $channel "optran 1 1 1 100n 200u 0"
     puts $channel "save [join $probes] v(supply) v(xtb.xdut.vpf) v(xtb.xdut.vp)\
             v(xtb.xdut.vnf) v(xtb.xdut.vnr)"
-    set echoed [join [lmap probe $probes {string cat "\$&" $probe}]]
     foreach code $codes {
         puts $channel "alterparam code = $code"
         foreach {tag start step} {warmrow 27 20.75 coldrow 27 -13.5} {
@@ -108,7 +107,7 @@ let offset_n = v(xtb.xdut.vnf) - v(xtb.xdut.vnr)
 let supply = v(supply)
 let index = 0
 while index < length(supply)
-  let celsius = $start + $step * floor(index / 3)
+  let celsius = $start + $step * floor(index / [llength $supplies])
   let volts = supply\[index\]
   let drop_p = offset_p\[index\]
   let drop_n = offset_n\[index\]

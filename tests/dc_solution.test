@@ -7,42 +7,23 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Copies bench/dc.sp with each op preceded by a short transient operating
-# point, the fallback that ngspice takes when gmin and source stepping fail.
-proc forcedDeck {} {
+# Copies a bench with its op preceded by a transient operating point of the
+# given length, the fallback that ngspice takes when gmin and source
+# stepping fail, and writes it to build/tests/OUTPUT.sp.
+proc forcedDeck {bench stop output} {
     global root
-    set channel [open [file join $root bench dc.sp] r]
+    set channel [open [file join $root bench $bench.sp] r]
     set text [read $channel]
     close $channel
-    set count [regsub -all -line {^(\s*)op$} $text "\\1optran 0 0 0 100n 2u 0\n\\1op" text]
+    set count [regsub -all -line {^(\s*)op$} $text "\\1optran 0 0 0 100n $stop 0\n\\1op" text]
     if {$count != 1} {
-        error "bench/dc.sp holds $count op lines, 1 expected"
+        error "bench/$bench.sp holds $count op lines, 1 expected"
     }
     regsub -all -line {^\.include \.\./} $text {.include ../../} text
     regsub -all -line {^\.include fixture\.spice} $text \
         {.include ../../bench/fixture.spice} text
     file mkdir [file join $root build tests]
-    set channel [open [file join $root build tests dc_optran.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Copies bench/mismatch.sp with its op replaced by a 200 us transient
-# operating point, which settles every node.
-proc trapDeck {} {
-    global root
-    set channel [open [file join $root bench mismatch.sp] r]
-    set text [read $channel]
-    close $channel
-    set count [regsub -all -line {^(\s*)op$} $text "\\1optran 0 0 0 100n 200u 0\n\\1op" text]
-    if {$count != 1} {
-        error "bench/mismatch.sp holds $count op lines, 1 expected"
-    }
-    regsub -all -line {^\.include \.\./} $text {.include ../../} text
-    regsub -all -line {^\.include fixture\.spice} $text \
-        {.include ../../bench/fixture.spice} text
-    file mkdir [file join $root build tests]
-    set channel [open [file join $root build tests mismatch_trap.sp] w]
+    set channel [open [file join $root build tests $output.sp] w]
     puts -nonewline $channel $text
     close $channel
 }
@@ -60,7 +41,7 @@ proc runLog {config bench {run tt} args} {
 }
 
 test optran-voided {a short transient operating point voids every output} -setup {
-    forcedDeck
+    forcedDeck dc 2u dc_optran
 } -body {
     lassign [runLog tests/cases/dc_optran.toml dc] refused text
     list $refused [regexp -all -line {^iout_ua = void \(unsettled filter nodes\)$} $text] \
@@ -68,7 +49,7 @@ test optran-voided {a short transient operating point voids every output} -setup
 } -result {1 12 0}
 
 test trap-voided {ringing ammeter currents void every pair figure} -setup {
-    trapDeck
+    forcedDeck mismatch 200u mismatch_trap
 } -body {
     lassign [runLog tests/cases/mismatch_trap.toml mismatch tt_sample_1 --samples 2] refused text
     list $refused [regexp -line {^filter_offset_mv = [0-9.]+e-02$} $text] \

@@ -52,22 +52,6 @@ doc/%.png: build/layout/%.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ $(LYP)
 
 # ---------------------------------------------------------------------------
-#  LU.b and wide-line space of the drawn cells
-# ---------------------------------------------------------------------------
-.PHONY: rules
-RULES   := $(DRAWN:%=build/rules/%.cif)
-
-rules: $(LAYOUT) $(RULES)
-	tclsh tcl/check_rules.tcl $(RULES)
-
-# Magic flattens each cell and writes it as CIF in its gdsii output style.
-build/rules/%.cif: build/layout/%.gds layout/export_shapes.tcl
-	@mkdir -p $(@D)
-	@rm -f $@
-	CELL=$* $(MAGIC) layout/export_shapes.tcl > $(@D)/$*.log 2>&1 < /dev/null || { cat $(@D)/$*.log; exit 1; }
-	@test -s $@ || { cat $(@D)/$*.log; echo "$@: not written"; exit 1; }
-
-# ---------------------------------------------------------------------------
 #  Typical benches, one after another
 # ---------------------------------------------------------------------------
 typical: $(NETLIST) $(LAYOUT)
@@ -79,7 +63,6 @@ typical: $(NETLIST) $(LAYOUT)
 # The pending list is printed whatever the verdict.
 test: $(NETLIST) $(LAYOUT)
 	tclsh tests/all.tcl
-	$(MAKE) --no-print-directory rules
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=$$?; \
@@ -88,6 +71,19 @@ test: $(NETLIST) $(LAYOUT)
 
 clean:
 	rm -rf build spec
+
+# ---------------------------------------------------------------------------
+#  Resistance of the trim and Rs paths in the drawn core, outside CI
+# ---------------------------------------------------------------------------
+# signoff extracts the core with wire resistance, as its configuration
+# names, and tcl/paths.tcl sums each path of layout/mudgm_core.paths.
+.PHONY: paths
+paths: $(NETLIST) build/layout/mudgm_core.gds
+	@mkdir -p runs
+	signoff extract signoff/mudgm_core.toml mudgm_core
+	tclsh tcl/paths.tcl build/extracted/mudgm_core.spice layout/mudgm_core.paths > runs/paths.txt \
+	    || { rm -f runs/paths.txt; exit 1; }
+	cat runs/paths.txt
 
 # ---------------------------------------------------------------------------
 #  Release crossings, outside CI

@@ -159,96 +159,183 @@ proc dummy {name} {
     rect m1 [expr {$x - 0.13}] [expr {$cy + $w / 2.0 - 0.3}] [expr {$x + 0.13}] [expr {$cy + $w / 2.0 + 0.2}]
 }
 
+# A via array: the cut layer over the box, both metals 0.05 um beyond it
+proc cuts {kind x0 y0 x1 y1} {
+    set metals [dict get {via1 {m1 m2} via2 {m2 m3}} $kind]
+    foreach metal $metals {
+        rect $metal [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
+    }
+    rect $kind $x0 $y0 $x1 $y1
+}
+
+# A column of Via1 cuts along strip i, between offsets from the row centre
+proc column {name i y0 y1} {
+    global device
+    lassign $device($name) cx cy
+    set x [contact_x $name $i]
+    cuts via1 [expr {$x - 0.1}] [expr {$cy + $y0}] [expr {$x + 0.1}] [expr {$cy + $y1}]
+}
+
+# Strips of one device onto bands, the even and odd lists cycled
+proc columns {name even odd} {
+    global device band
+    lassign $device($name) cx cy w l nf row
+    set counts {0 0}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set nets [expr {$i % 2 ? $odd : $even}]
+        set k    [lindex $counts [expr {$i % 2}]]
+        set net  [lindex $nets [expr {$k % [llength $nets]}]]
+        lset counts [expr {$i % 2}] [expr {$k + 1}]
+        lassign $band($row,$net) y0 y1
+        column $name $i [expr {$y0 + 0.05}] [expr {$y1 - 0.05}]
+    }
+}
+
+# A dummy device under one Metal1 plate, run down to the tie row at y
+proc plate {name y} {
+    global device
+    lassign $device($name) cx cy w l nf
+    set half [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+    rect m1 [expr {$cx - $half}] [expr {$y - 0.2}] [expr {$cx + $half}] [expr {$cy + $w / 2.0 + 0.44}]
+}
+
+# One end gate of a finger row tied over its pad to the outer strip
+proc end_gate {name side} {
+    global device
+    lassign $device($name) cx cy w l nf
+    set outer [contact_x $name [expr {$side < 0 ? 0 : $nf}]]
+    set inner [expr {$outer - $side * ($l + 0.19)}]
+    foreach edge {1 -1} {
+        set y [expr {$cy + $edge * ($w / 2.0 + 0.29)}]
+        rect m1 [expr {min($outer, $inner) - 0.13}] [expr {$y - 0.15}] \
+            [expr {max($outer, $inner) + 0.13}] [expr {$y + 0.15}]
+        rect m1 [expr {$outer - 0.13}] [expr {min($y, $cy + $edge * ($w / 2.0 - 0.3))}] \
+            [expr {$outer + 0.13}] [expr {max($y, $cy + $edge * ($w / 2.0 - 0.3))}]
+    }
+}
+
 # ---------------------------------------------------------------------------
 #  Floor plan
 # ---------------------------------------------------------------------------
-# Rows from the bottom: trim switches, Rs, NMOS mirror, NMOS cascodes, then
-# the PMOS cascodes and mirror in one n-well. Buses run on Metal2 across
-# the rows, trunks on Metal3 between them.
+# From the bottom: trim switches, the two rows of Rs, the K = 4 pair in two
+# rows, the NMOS cascodes, then the PMOS cascodes and mirror in one n-well.
+# Buses run on Metal2 along the rows, trunks on Metal3 between them.
 
+set centre  38.1
+set right   76.2
 set left    0.3
-set right   116.5
 set vssl    0.8
-set vssr    116.0
-set top     91.6
+set vssr    [expr {$right - 0.8}]
+
+set ties    {1.0 31.0 43.4 56.0 69.8}
 
 array set rowy {
-    SW 8.0
-    R  18.7
-    N1 29.4
-    N2 43.2
-    P2 59.1
-    P1 77.7
+    SW 9.9
+    L  21.0
+    U  27.2
+    NB 37.2
+    NA 49.6
+    N2 62.7
+    P2 78.6
+    P1 97.2
+}
+
+set well_bottom 70.7
+set top         111.1
+
+# Bands of the pair rows and the switches, offsets from the row centre
+array set band {
+    NB,g  {3.4 4.4}    NB,c  {1.5 2.9}    NB,v1 {-0.8 1.0}   NB,s {-4.4 -1.6}
+    NA,g  {3.4 4.4}    NA,c  {1.5 2.9}    NA,v1 {-0.8 1.0}   NA,s {-4.4 -1.6}
+    SW,a  {0.25 7.3}   SW,b  {-7.3 -0.25}
 }
 
 array set bus {
-    SW,r8  3.6   SW,r4  1.8   SW,r2  0.0   SW,r1 -1.8   SW,vss -3.6
-    N1,g   3.0   N1,vss 1.0   N1,c  -1.0   N1,s  -3.0
     N2,vn  3.0   N2,g   1.0   N2,vp -1.0   N2,c  -3.0
     P2,a   3.6   P2,b   1.2   P2,vn -1.2   P2,vp -3.6
     P1,vdd 6.0   P1,a   2.0   P1,b  -2.0
 }
 
-set trunkx(g)   50.0
-set trunkx(c)   52.0
-set trunkx(vn)  54.0
-set trunkx(vp)  56.0
-set trunkx(vcp) 58.0
-set trunkx(a)   62.0
-set trunkx(b)   64.0
-set trunkx(vdd) 66.0
+set trunkx(g)   28.1
+set trunkx(c)   30.1
+set trunkx(vn)  32.1
+set trunkx(vp)  34.1
+set trunkx(vcp) 36.1
+set trunkx(a)   40.1
+set trunkx(b)   42.1
+set trunkx(vdd) 44.1
 
 # ---------------------------------------------------------------------------
 #  Substrate and well ties
 # ---------------------------------------------------------------------------
 
-ptap $left $right 1.0
-ptap $left $right 14.7
-ptap $left $right 22.7
-ptap $left $right 36.3
-ptap $left $right 50.1
+foreach y $ties {
+    ptap $left [expr {$right - $left}] $y
+}
 
-# A tie on each side of the PMOS rows keeps every P+ region within 20 um
-# of one (LU.a).
-rect nwell 42.0 51.0 78.0 $top
-ntap 43.0 77.0 52.2
-ntap 43.0 77.0 90.2
+# The n-well runs 4 um beyond the diffusion ends of both PMOS rows, with a
+# tie row under and over them.
+rect nwell 16.2 $well_bottom 60.0 $top
+set ntap_low  [expr {$well_bottom + 1.2}]
+set ntap_high [expr {$top - 1.4}]
+ntap 17.2 59.0 $ntap_low
+ntap 17.2 59.0 $ntap_high
 
 # ---------------------------------------------------------------------------
-#  NMOS mirror, MN2A MN2B MN1 MN2C MN2D between dummies
+#  K = 4 pair, two rows of ten 20u/2u units between dummies
 # ---------------------------------------------------------------------------
+# MN1 takes columns 2 and 7 of the lower row and 1 and 8 of the upper row,
+# so the four MN1 units and the sixteen MN2 units share a centroid in both
+# directions. Every unit has its own diffusion.
 
-set x 2.0
-set x [mos DN1  sg13_lv_nmos 10 2 2 $x N1]
-set x [mos MN2A sg13_lv_nmos 10 2 8 [expr {$x + 1.0}] N1]
-set x [mos MN2B sg13_lv_nmos 10 2 8 [expr {$x + 1.0}] N1]
-set x [mos MN1  sg13_lv_nmos 10 2 8 [expr {$x + 1.0}] N1]
-set x [mos MN2C sg13_lv_nmos 10 2 8 [expr {$x + 1.0}] N1]
-set x [mos MN2D sg13_lv_nmos 10 2 8 [expr {$x + 1.0}] N1]
-set x [mos DN2  sg13_lv_nmos 10 2 2 [expr {$x + 1.0}] N1]
+set pitch 6.06
+set first [expr {$centre - 6 * $pitch + 0.5}]
+array set mn1 {NB {2 7} NA {1 8}}
 
-taps DN1  vss vss
-taps MN2A s   c
-taps MN2B s   c
-taps MN1  vss g
-taps MN2C s   c
-taps MN2D s   c
-taps DN2  vss vss
+foreach row {NB NA} tie {31.0 43.4} {
+    for {set unit 0} {$unit < 12} {incr unit} {
+        set x [expr {$first + $unit * $pitch}]
+        set column [expr {$unit - 1}]
+        if {$unit == 0 || $unit == 11} {
+            set name D${row}$unit
+            mos $name sg13_lv_nmos 10 2 2 $x $row
+            plate $name $tie
+        } elseif {$column in $mn1($row)} {
+            set name MN1_${row}$column
+            mos $name sg13_lv_nmos 10 2 2 $x $row
+            columns $name v1 g
+        } else {
+            set name MN2_${row}$column
+            mos $name sg13_lv_nmos 10 2 2 $x $row
+            columns $name s c
+        }
+        set pair($row,$column) $name
+    }
+    strap $pair($row,0) $pair($row,9)
 
-strap MN2A MN2D
-dummy DN1
-dummy DN2
+    set x0 [expr {$first + $pitch}]
+    set x1 [expr {$first + 10 * $pitch + 5.06}]
+    foreach net {g c s} {
+        lassign $band($row,$net) y0 y1
+        rect m2 $x0 [expr {$rowy($row) + $y0}] $x1 [expr {$rowy($row) + $y1}]
+    }
+    lassign $mn1($row) low high
+    lassign $device($pair($row,$low)) xl
+    lassign $device($pair($row,$high)) xh
+    lassign $band($row,v1) y0 y1
+    rect m2 [expr {$xl - 2.53}] [expr {$rowy($row) + $y0}] [expr {$xh + 2.53}] [expr {$rowy($row) + $y1}]
 
-hbus [expr {$rowy(N1) + $bus(N1,g)}]   $left $right
-hbus [expr {$rowy(N1) + $bus(N1,vss)}] $left $right
-hbus [expr {$rowy(N1) + $bus(N1,c)}]   $left $right
-hbus [expr {$rowy(N1) + $bus(N1,s)}]   $left $right
+    # The g band reaches over the upper gate strap
+    set ys [strap_y $pair($row,0) 1]
+    rect m2 $x0 [expr {$rowy($row) + 4.4}] $x1 [expr {$ys + 0.15}]
+    cuts via1 [expr {$x0 + 0.3}] [expr {$ys - 0.1}] [expr {$x1 - 0.3}] [expr {$ys + 0.1}]
+}
 
 # ---------------------------------------------------------------------------
 #  NMOS cascodes, MNC2 in two halves round MNC1
 # ---------------------------------------------------------------------------
 
-set x 46.65
+set x 24.75
 set x [mos MNC2A sg13_lv_nmos 10 2 4 $x N2]
 set x [mos MNC1  sg13_lv_nmos 10 2 2 [expr {$x + 1.0}] N2]
 set x [mos MNC2B sg13_lv_nmos 10 2 4 [expr {$x + 1.0}] N2]
@@ -260,25 +347,22 @@ taps MNC2B c vp
 strap MNC2A MNC2B
 
 foreach net {vn g vp c} {
-    hbus [expr {$rowy(N2) + $bus(N2,$net)}] 44.0 76.0
+    hbus [expr {$rowy(N2) + $bus(N2,$net)}] 22.1 54.1
 }
 
 # ---------------------------------------------------------------------------
-#  PMOS cascodes, MPC1 (A) and MPC2 (B) interdigitated as ABBAABBAAB
+#  PMOS cascodes, MPC1 (A) and MPC2 (B) as ABBAABBAAB between dummies
 # ---------------------------------------------------------------------------
 
-set x 45.2
-set x [mos MPC1_0 sg13_lv_pmos 11 0.5 2 $x P2]
-set x [mos MPC2_0 sg13_lv_pmos 11 0.5 2 [expr {$x + 1.0}] P2]
-set x [mos MPC2_1 sg13_lv_pmos 11 0.5 2 [expr {$x + 1.0}] P2]
-set x [mos MPC1_1 sg13_lv_pmos 11 0.5 2 [expr {$x + 1.0}] P2]
-set x [mos MPC1_2 sg13_lv_pmos 11 0.5 2 [expr {$x + 1.0}] P2]
-set x [mos MPC2_2 sg13_lv_pmos 11 0.5 2 [expr {$x + 1.0}] P2]
-set x [mos MPC2_3 sg13_lv_pmos 11 0.5 2 [expr {$x + 1.0}] P2]
-set x [mos MPC1_3 sg13_lv_pmos 11 0.5 2 [expr {$x + 1.0}] P2]
-set x [mos MPC1_4 sg13_lv_pmos 11 0.5 2 [expr {$x + 1.0}] P2]
-set x [mos MPC2_4 sg13_lv_pmos 11 0.5 2 [expr {$x + 1.0}] P2]
+set x 20.24
+set order {DPC0 MPC1_0 MPC2_0 MPC2_1 MPC1_1 MPC1_2 MPC2_2 MPC2_3 MPC1_3 MPC1_4 MPC2_4 DPC1}
+foreach name $order {
+    set x [expr {[mos $name sg13_lv_pmos 11 0.5 2 $x P2] + 1.0}]
+}
 
+foreach name {DPC0 DPC1} {
+    plate $name $ntap_low
+}
 foreach name {MPC1_0 MPC1_1 MPC1_2 MPC1_3 MPC1_4} {
     taps $name a vn
 }
@@ -289,133 +373,233 @@ foreach name {MPC2_0 MPC2_1 MPC2_2 MPC2_3 MPC2_4} {
 strap MPC1_0 MPC2_4
 
 foreach net {a b vn vp} {
-    hbus [expr {$rowy(P2) + $bus(P2,$net)}] 44.0 76.0
+    hbus [expr {$rowy(P2) + $bus(P2,$net)}] 22.1 54.1
 }
 
 # ---------------------------------------------------------------------------
 #  PMOS mirror, MP1 (A) and MP2 (B) in one diffusion, drains ABBAABBA
 # ---------------------------------------------------------------------------
+# The end fingers are dummy gates on vdd, so that both devices see the same
+# diffusion on each side.
 
-mos MP sg13_lv_pmos 20.5 1.5 16 44.81 P1
-taps MP vdd {a b b a a b b a}
-strap MP MP
+mos MP sg13_lv_pmos 20.5 1.5 18 21.03 P1
+taps MP {vdd a b b a a b b a vdd} vdd
 
-hbus [expr {$rowy(P1) + $bus(P1,vdd)}] 44.0 76.0 1.0
-hbus [expr {$rowy(P1) + $bus(P1,a)}]   44.0 76.0
-hbus [expr {$rowy(P1) + $bus(P1,b)}]   44.0 76.0
+set x0 [expr {[contact_x MP 1] + 0.19}]
+set x1 [expr {[contact_x MP 17] - 0.19}]
+foreach side {1 -1} {
+    set y [strap_y MP $side]
+    rect m1 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+}
+end_gate MP -1
+end_gate MP 1
+
+hbus [expr {$rowy(P1) + $bus(P1,vdd)}] 20.9 55.3 1.0
+hbus [expr {$rowy(P1) + $bus(P1,a)}]   20.9 55.3
+hbus [expr {$rowy(P1) + $bus(P1,b)}]   20.9 55.3
 
 # ---------------------------------------------------------------------------
-#  Rs, 56 rppd units in series with a dummy at each end
+#  Rs, 56 rppd units in two rows of 28 with a dummy at each end
 # ---------------------------------------------------------------------------
-# Units are turned so that the string runs along the row, 1.9 um apart,
-# close enough for their pSD to merge. Slot 1 is XRB[40] at node s, slot 56
-# is XR1 at vss, and slots 0 and 57 are dummies.
+# Units are turned so that each row runs along x, 1.9 um apart, close
+# enough for their pSD to merge. The string runs as a ring from s at the
+# middle of the upper row, right along it, down at the right end, left
+# along the lower row, up at the left end, and back to the middle, where
+# its last unit ends beside s. The lower row holds the trim segments, each
+# with its switch right under it.
 
 set rpitch 1.9
 set rdef   [unit rppd w 5 l 0.73 bar 0 guard 0 vias 0]
-set ry     $rowy(R)
+set rleft  [expr {$centre - 15 * $rpitch}]
 
 proc slot_x {slot} {
-    global rpitch
-    return [expr {2.0 + $rpitch * ($slot + 0.5)}]
+    global rpitch rleft
+    return [expr {$rleft + $rpitch * ($slot + 0.5)}]
 }
 
-proc joint_x {slot} {
-    global rpitch
-    return [expr {2.0 + $rpitch * ($slot + 1)}]
+proc joint_x {joint} {
+    global rpitch rleft
+    return [expr {$rleft + $rpitch * $joint}]
 }
 
-for {set slot 0} {$slot < 58} {incr slot} {
-    place RS$slot $rdef [slot_x $slot] $ry 90
+foreach row {L U} {
+    for {set slot 0} {$slot < 30} {incr slot} {
+        place RS$row$slot $rdef [slot_x $slot] $rowy($row) 90
+    }
 }
 
-for {set slot 1} {$slot < 56} {incr slot} {
-    set jx [joint_x $slot]
-    rect m1 [expr {$jx - 0.385}] [expr {$ry - 2.48}] [expr {$jx + 0.385}] [expr {$ry + 2.48}]
+proc joint {row joint} {
+    global rowy
+    set x [joint_x $joint]
+    rect m1 [expr {$x - 0.385}] [expr {$rowy($row) - 2.48}] [expr {$x + 0.385}] [expr {$rowy($row) + 2.48}]
+}
+
+# A tap joint on a 1.4 um pad with a Via1 array, over both bodies
+proc tap {row joint} {
+    global rowy
+    set x [joint_x $joint]
+    set y $rowy($row)
+    rect m1 [expr {$x - 0.7}] [expr {$y - 2.48}] [expr {$x + 0.7}] [expr {$y + 2.48}]
+    cuts via1 [expr {$x - 0.65}] [expr {$y - 2.43}] [expr {$x + 0.65}] [expr {$y + 2.43}]
+}
+
+# An end of the string on a pad over its own unit, side -1 for the left
+# terminal, returning the pad's edges
+proc end_pad {row slot side} {
+    global rowy
+    set x [slot_x $slot]
+    set y $rowy($row)
+    if {$side < 0} {
+        set x0 [expr {$x - 0.795}]
+        set x1 [expr {$x + 0.33}]
+    } else {
+        set x0 [expr {$x - 0.33}]
+        set x1 [expr {$x + 0.795}]
+    }
+    rect m1 $x0 [expr {$y - 2.48}] $x1 [expr {$y + 2.48}]
+    cuts via1 [expr {$x0 + 0.05}] [expr {$y - 2.43}] [expr {$x1 - 0.05}] [expr {$y + 2.43}]
+    return [list $x0 $x1]
+}
+
+set taps_a {r8l fold r4l 11 r2l 19 r1l 26}
+set taps_b {r8h 9 r4h 15 r2h 21 r1h 27}
+set tapped [dict values [dict merge $taps_a $taps_b]]
+
+for {set j 2} {$j <= 28} {incr j} {
+    if {$j in $tapped} {
+        tap L $j
+    } else {
+        joint L $j
+    }
+    if {$j != 15} {
+        joint U $j
+    }
+}
+
+# Folds at both ends, Metal1 and Metal2 in parallel
+foreach {slot side} {1 -1 28 1} {
+    lassign [end_pad L $slot $side] x0 x1
+    end_pad U $slot $side
+    rect m1 $x0 $rowy(L) $x1 $rowy(U)
+    cuts via1 [expr {$x0 + 0.05}] $rowy(L) [expr {$x1 - 0.05}] $rowy(U)
+    set fold($side) [list $x0 $x1]
 }
 
 # Dummies shorted over their bodies and tied to vss
-rect m1 [expr {$vssl - 0.25}] [expr {$ry - 2.48}] [expr {[slot_x 0] + 0.725}] [expr {$ry + 2.48}]
-rect m1 [expr {[joint_x 56] - 0.385}] [expr {$ry - 2.48}] [expr {$vssr + 0.25}] [expr {$ry + 2.48}]
-
-# Node s on the first unit's outer terminal
-set sx [expr {[slot_x 1] - 0.645}]
-rect m1 [expr {$sx - 0.15}] [expr {$ry - 2.48}] [expr {$sx + 0.15}] [expr {$ry + 2.48}]
+foreach row {L U} {
+    rect m1 [expr {$vssl - 0.25}] [expr {$rowy($row) - 2.48}] [expr {[slot_x 0] + 0.795}] [expr {$rowy($row) + 2.48}]
+    rect m1 [expr {[slot_x 29] - 0.795}] [expr {$rowy($row) - 2.48}] [expr {$vssr + 0.25}] [expr {$rowy($row) + 2.48}]
+}
 
 # Magic's GDS output leaves out EXTBlock (111/0), and the kit's deck does
-# not report its absence, so one rectangle is drawn through the cell's mask hints over
-# the row's poly grown by 0.18 um.
-property MASKHINTS_EXTBLOCK [join [list [grid [expr {[slot_x 0] - 0.975}]] [grid [expr {$ry - 2.68}]] \
-    [grid [expr {[slot_x 57] + 0.975}]] [grid [expr {$ry + 2.68}]]]]
+# not report its absence, so one rectangle is drawn through the cell's mask
+# hints over both rows' poly grown by 0.18 um.
+property MASKHINTS_EXTBLOCK [join [list [grid [expr {[slot_x 0] - 0.975}]] [grid [expr {$rowy(L) - 2.68}]] \
+    [grid [expr {[slot_x 29] + 0.975}]] [grid [expr {$rowy(U) + 2.68}]]]]
 
 # ---------------------------------------------------------------------------
-#  Trim switches XSW3 (r8 r4), XSW2 (r4 r2), XSW1 (r2 r1), XSW0 (r1 vss)
+#  Trim switches under the lower row
 # ---------------------------------------------------------------------------
+# Each switch sits under its segment's left tap (odd strips, upper band)
+# and just left of its right tap (even strips, lower band), so both taps
+# come down on Metal2 without a crossing. The right tap also runs on a
+# Metal3 plate over the switch, with Via2 arrays at both ends.
 
-set x [mos SW3 sg13_lv_nmos 10 0.13 24 60.14 SW]
-set x [mos SW2 sg13_lv_nmos 10 0.13 24 [expr {$x + 1.5}] SW]
-set x [mos SW1 sg13_lv_nmos 10 0.13 24 [expr {$x + 1.5}] SW]
-set x [mos SW0 sg13_lv_nmos 10 0.13 24 [expr {$x + 1.5}] SW]
+set segments {SW3 r8l r8h SW2 r4l r4h SW1 r2l r2h SW0 r1l r1h}
 
-taps SW3 r8 r4
-taps SW2 r4 r2
-taps SW1 r2 r1
-taps SW0 r1 vss
+foreach {name net_a net_b} $segments {
+    set jb [dict get $taps_b $net_b]
+    set xb [joint_x $jb]
+    set ja [dict get $taps_a $net_a]
+    if {$ja eq "fold"} {
+        lassign $fold(-1) x0 x1
+        set xa0 $x0
+        set xa1 $x1
+    } else {
+        set xa0 [expr {[joint_x $ja] - 0.7}]
+        set xa1 [expr {[joint_x $ja] + 0.7}]
+    }
 
-foreach name {SW3 SW2 SW1 SW0} {
+    set x0 [expr {$xb - 8.95}]
+    mos $name sg13_lv_nmos 15 0.13 16 $x0 SW
+    columns $name b a
     strap $name $name
+
+    set ys $rowy(SW)
+    set yl [expr {$rowy(L) + 2.48}]
+    lassign $band(SW,a) a0 a1
+    lassign $band(SW,b) b0 b1
+    rect m2 [expr {min($x0 + 0.51, $xa0)}] [expr {$ys + $a0}] [expr {$x0 + 7.95}] [expr {$ys + $a1}]
+    rect m2 $x0 [expr {$ys + $b0}] [expr {$xb + 0.7}] [expr {$ys + $b1}]
+    rect m2 $xa0 [expr {$ys + $a0}] $xa1 $yl
+    rect m2 [expr {$xb - 0.7}] [expr {$ys + $b0}] [expr {$xb + 0.7}] $yl
+
+    set yp [expr {$rowy(L) - 2.6}]
+    rect m3 [expr {$x0 + 0.5}] [expr {$ys + $b0}] [expr {$xb + 0.7}] $yp
+    rect m3 [expr {$xb - 0.7}] $yp [expr {$xb + 0.7}] $yl
+    cuts via2 [expr {$xb - 0.65}] [expr {$rowy(L) - 2.43}] [expr {$xb + 0.65}] [expr {$rowy(L) + 2.43}]
+    cuts via2 [expr {$x0 + 0.55}] [expr {$ys + $b0 + 0.05}] [expr {$xb + 0.65}] [expr {$ys + $b1 - 0.05}]
 }
 
-foreach net {r8 r4 r2 r1 vss} {
-    hbus [expr {$rowy(SW) + $bus(SW,$net)}] 59.5 $right
+# ---------------------------------------------------------------------------
+#  Ends of Rs, s and the MN1 sources
+# ---------------------------------------------------------------------------
+# s comes up on Metal2 to the lower row's s band and on a Metal3 trunk to
+# the upper one, both at the centre. The last unit's end (v1) runs on its
+# own Metal3 trunk to both MN1 source bands and meets the vss ties at one
+# point, so MN1's sources and the bottom of Rs share that point.
+
+lassign [end_pad U 15 -1] x0 x1
+set yu [expr {$rowy(U) + 2.48}]
+lassign $band(NB,s) s0 s1
+rect m2 $x0 [expr {$rowy(U) - 2.48}] $x1 [expr {$yu + 0.5}]
+rect m2 37.2 [expr {$yu + 0.3}] 40.8 [expr {$rowy(NB) + $s1}]
+rect m3 37.2 [expr {$rowy(NB) + $s0}] 39.6 [expr {$rowy(NA) + $s1}]
+cuts via2 37.25 [expr {$rowy(NB) + $s0 + 0.05}] 39.55 [expr {$rowy(NB) + $s1 - 0.05}]
+cuts via2 37.25 [expr {$rowy(NA) + $s0 + 0.05}] 39.55 [expr {$rowy(NA) + $s1 - 0.05}]
+
+lassign [end_pad U 14 1] x0 x1
+cuts via2 [expr {$x0 + 0.05}] [expr {$rowy(U) - 2.43}] [expr {$x1 - 0.05}] [expr {$rowy(U) + 2.43}]
+lassign $band(NA,v1) v0 v1
+rect m3 34.5 [expr {$rowy(U) + 0.5}] $x1 [expr {$yu + 0.8}]
+rect m3 34.5 [expr {$rowy(U) + 0.5}] 36.9 [expr {$rowy(NA) + $v1}]
+foreach row {NB NA} {
+    cuts via2 34.55 [expr {$rowy($row) + $v0 + 0.05}] 36.85 [expr {$rowy($row) + $v1 - 0.05}]
 }
+
+set star [lindex $ties 1]
+cuts via2 34.6 [expr {$star - 0.15}] 36.8 [expr {$star + 0.15}]
+cuts via1 34.6 [expr {$star - 0.15}] 36.8 [expr {$star + 0.15}]
 
 # ---------------------------------------------------------------------------
 #  vss trunks at both sides
 # ---------------------------------------------------------------------------
 
 foreach x [list $vssl $vssr] {
-    trunk $x 1.0 50.1
-    foreach y {1.0 14.7 22.7 36.3 50.1} {
+    trunk $x [lindex $ties 0] [lindex $ties end]
+    foreach y $ties {
         stack $x $y
     }
-    stack $x $ry
-    via2 $x [expr {$rowy(N1) + $bus(N1,vss)}]
+    stack $x $rowy(L)
+    stack $x $rowy(U)
 }
-via2 $vssr [expr {$rowy(SW) + $bus(SW,vss)}]
-
-# ---------------------------------------------------------------------------
-#  Rs taps down to the switches, s up to MN2
-# ---------------------------------------------------------------------------
-
-foreach {net slot} {r8 41 r4 49 r2 53 r1 55} {
-    set jx [joint_x $slot]
-    set by [expr {$rowy(SW) + $bus(SW,$net)}]
-    stack $jx $ry
-    trunk $jx $by $ry
-    via2  $jx $by
-}
-
-set by [expr {$rowy(N1) + $bus(N1,s)}]
-stack $sx $ry
-trunk $sx $ry $by
-via2  $sx $by
 
 # ---------------------------------------------------------------------------
 #  Core nets between rows
 # ---------------------------------------------------------------------------
 
-# g from the MN gates and MN1 drain up to the MNC1 source
+# g from both pair rows up to the MNC1 source
 set x $trunkx(g)
-trunk $x [expr {$rowy(N1) + $bus(N1,g)}] [expr {$rowy(N2) + $bus(N2,g)}]
-via2  $x [expr {$rowy(N1) + $bus(N1,g)}]
-stack $x [strap_y MN1 1]
+trunk $x [expr {$rowy(NB) + 3.9}] [expr {$rowy(N2) + $bus(N2,g)}]
+via2  $x [expr {$rowy(NB) + 3.9}]
+via2  $x [expr {$rowy(NA) + 3.9}]
 via2  $x [expr {$rowy(N2) + $bus(N2,g)}]
 
-# c from the MN2 drains up to the MNC2 source
+# c from both pair rows up to the MNC2 source
 set x $trunkx(c)
-trunk $x [expr {$rowy(N1) + $bus(N1,c)}] [expr {$rowy(N2) + $bus(N2,c)}]
-via2  $x [expr {$rowy(N1) + $bus(N1,c)}]
+trunk $x [expr {$rowy(NB) + 2.2}] [expr {$rowy(N2) + $bus(N2,c)}]
+via2  $x [expr {$rowy(NB) + 2.2}]
+via2  $x [expr {$rowy(NA) + 2.2}]
 via2  $x [expr {$rowy(N2) + $bus(N2,c)}]
 
 # vn from the MNC1 drain and NMOS cascode gates to the MPC1 drain
@@ -447,17 +631,17 @@ foreach net {a b} {
 
 # vdd from the MP sources to both well ties
 set x $trunkx(vdd)
-trunk $x 52.2 90.2
-stack $x 52.2
+trunk $x $ntap_low $ntap_high
+stack $x $ntap_low
 via2  $x [expr {$rowy(P1) + $bus(P1,vdd)}]
-stack $x 90.2
+stack $x $ntap_high
 
 # ---------------------------------------------------------------------------
 #  Ports
 # ---------------------------------------------------------------------------
 
-pin vdd   1 m1 43.0 89.95 77.0 90.45
-pin vss   2 m1 $left 0.8 $right 1.2
+pin vdd   1 m1 17.2 [expr {$ntap_high - 0.25}] 59.0 [expr {$ntap_high + 0.25}]
+pin vss   2 m1 $left 0.8 [expr {$right - $left}] 1.2
 
 set index 3
 foreach name {SW0 SW1 SW2 SW3} {

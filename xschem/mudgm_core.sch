@@ -17,11 +17,15 @@ T {Cascode holds node c near vn - Vgs,
 so MN2 does not see vdd} 920 -520 0 0 0.3 0.3 {}
 T {K = 4, four separate MN1 units} 940 -300 0 0 0.3 0.3 {}
 T {Rs, 56 rppd units of 5u x 0.73u
-(about 52 ohm each), 41 base units
-then trim segments of 8, 4, 2 and 1} 0 -140 0 0 0.3 0.3 {}
+(about 52 ohm each), 41 base units with
+trim segments of 1, 2, 4 and 8 among them,
+in the order of the drawn ring. The segment
+order does not matter, since every node
+of Rs sits within 60 mV of vss.} 1500 -700 0 0 0.3 0.3 {}
 T {Each switch shorts its segment while
 its trim bit is high. Ron stays below
-5 ohm (a tenth of one unit) at every corner.} 1200 -40 0 0 0.3 0.3 {}
+5 ohm (a tenth of one unit) at every corner.
+ng=16 keeps each switch under its taps.} 2200 -40 0 0 0.3 0.3 {}
 
 C {iopin.sym} 260 -980 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 260 -950 0 0 {name=p2 lab=vss}
@@ -93,39 +97,51 @@ C {lab_pin.sym} 1400 -360 0 0 {name=l42 lab=g}
 C {lab_pin.sym} 1440 -330 0 1 {name=l43 lab=s}
 C {lab_pin.sym} 1440 -360 0 1 {name=l44 lab=vss}
 
-C {sg13g2_pr/rppd.sym} 700 -220 0 0 {name=RB[40:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -250 0 0 {name=l45 lab=s,rb[39:0]}
-C {lab_pin.sym} 700 -190 0 0 {name=l46 lab=rb[39:0],r8}
-C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=R8[7:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -130 0 0 {name=l47 lab=r8,q8[6:0]}
-C {lab_pin.sym} 700 -70 0 0 {name=l48 lab=q8[6:0],r4}
-C {sg13g2_pr/rppd.sym} 700 20 0 0 {name=R4[3:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -10 0 0 {name=l49 lab=r4,q4[2:0]}
-C {lab_pin.sym} 700 50 0 0 {name=l50 lab=q4[2:0],r2}
-C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=R2[1:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 110 0 0 {name=l51 lab=r2,q2}
-C {lab_pin.sym} 700 170 0 0 {name=l52 lab=q2,r1}
-C {sg13g2_pr/rppd.sym} 700 260 0 0 {name=R1 w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 230 0 0 {name=l53 lab=r1}
-C {lab_pin.sym} 700 290 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/rppd.sym} 1700 -340 0 0 {name=RA[15:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -370 0 0 {name=l45 lab=s,ra[14:0]}
+C {lab_pin.sym} 1700 -310 0 0 {name=l46 lab=ra[14:0],r1h}
+C {sg13g2_pr/rppd.sym} 1700 -220 0 0 {name=R1 w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -250 0 0 {name=l47 lab=r1h}
+C {lab_pin.sym} 1700 -190 0 0 {name=l48 lab=r1l}
+C {sg13g2_pr/rppd.sym} 1700 -100 0 0 {name=RB[4:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -130 0 0 {name=l49 lab=r1l,rb[3:0]}
+C {lab_pin.sym} 1700 -70 0 0 {name=l50 lab=rb[3:0],r2h}
+C {sg13g2_pr/rppd.sym} 1700 20 0 0 {name=R2[1:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -10 0 0 {name=l51 lab=r2h,q2}
+C {lab_pin.sym} 1700 50 0 0 {name=l52 lab=q2,r2l}
+C {sg13g2_pr/rppd.sym} 1700 140 0 0 {name=RC[3:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 110 0 0 {name=l53 lab=r2l,rc[2:0]}
+C {lab_pin.sym} 1700 170 0 0 {name=l54 lab=rc[2:0],r4h}
+C {sg13g2_pr/rppd.sym} 1700 260 0 0 {name=R4[3:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 230 0 0 {name=l55 lab=r4h,q4[2:0]}
+C {lab_pin.sym} 1700 290 0 0 {name=l56 lab=q4[2:0],r4l}
+C {sg13g2_pr/rppd.sym} 1700 380 0 0 {name=RD[1:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 350 0 0 {name=l57 lab=r4l,rd}
+C {lab_pin.sym} 1700 410 0 0 {name=l58 lab=rd,r8h}
+C {sg13g2_pr/rppd.sym} 1700 500 0 0 {name=R8[7:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 470 0 0 {name=l59 lab=r8h,q8[6:0]}
+C {lab_pin.sym} 1700 530 0 0 {name=l60 lab=q8[6:0],r8l}
+C {sg13g2_pr/rppd.sym} 1700 620 0 0 {name=RE[13:0] w=5u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 590 0 0 {name=l61 lab=r8l,re[12:0]}
+C {lab_pin.sym} 1700 650 0 0 {name=l62 lab=re[12:0],vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=SW3 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -130 0 1 {name=l55 lab=r8}
-C {lab_pin.sym} 980 -100 0 0 {name=l56 lab=trim3}
-C {lab_pin.sym} 1020 -70 0 1 {name=l57 lab=r4}
-C {lab_pin.sym} 1020 -100 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 20 0 0 {name=SW2 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -10 0 1 {name=l59 lab=r4}
-C {lab_pin.sym} 980 20 0 0 {name=l60 lab=trim2}
-C {lab_pin.sym} 1020 50 0 1 {name=l61 lab=r2}
-C {lab_pin.sym} 1020 20 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 140 0 0 {name=SW1 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 110 0 1 {name=l63 lab=r2}
-C {lab_pin.sym} 980 140 0 0 {name=l64 lab=trim1}
-C {lab_pin.sym} 1020 170 0 1 {name=l65 lab=r1}
-C {lab_pin.sym} 1020 140 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=SW0 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 230 0 1 {name=l67 lab=r1}
-C {lab_pin.sym} 980 260 0 0 {name=l68 lab=trim0}
-C {lab_pin.sym} 1020 290 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 1020 260 0 1 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -220 0 0 {name=SW0 l=0.13u w=240u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -250 0 1 {name=l63 lab=r1h}
+C {lab_pin.sym} 1980 -220 0 0 {name=l64 lab=trim0}
+C {lab_pin.sym} 2020 -190 0 1 {name=l65 lab=r1l}
+C {lab_pin.sym} 2020 -220 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 20 0 0 {name=SW1 l=0.13u w=240u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -10 0 1 {name=l67 lab=r2h}
+C {lab_pin.sym} 1980 20 0 0 {name=l68 lab=trim1}
+C {lab_pin.sym} 2020 50 0 1 {name=l69 lab=r2l}
+C {lab_pin.sym} 2020 20 0 1 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=SW2 l=0.13u w=240u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 230 0 1 {name=l71 lab=r4h}
+C {lab_pin.sym} 1980 260 0 0 {name=l72 lab=trim2}
+C {lab_pin.sym} 2020 290 0 1 {name=l73 lab=r4l}
+C {lab_pin.sym} 2020 260 0 1 {name=l74 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=SW3 l=0.13u w=240u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 1 {name=l75 lab=r8h}
+C {lab_pin.sym} 1980 500 0 0 {name=l76 lab=trim3}
+C {lab_pin.sym} 2020 530 0 1 {name=l77 lab=r8l}
+C {lab_pin.sym} 2020 500 0 1 {name=l78 lab=vss}

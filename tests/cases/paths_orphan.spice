@@ -1,0 +1,3 @@
+* continuation line ahead of any statement
++ a b 10
+R1 a b 10

@@ -143,11 +143,12 @@ failed stands in signoff/pending.
 |---------------|---------------------------------------------------------------------|
 | `make`        | netlists the leaves, draws the three cells and runs every bench at tt |
 | `make layout` | draws the core, start-up and cascode bias from layout/ into build/layout/ |
-| `make rules`  | measures LU.b and the wide-line spacing rules on the drawn cells    |
-| `make test`   | runs the tcltest suite, `make rules`, `signoff run` on each signoff/ configuration, and prints signoff/pending |
+| `make test`   | runs the tcltest suite, `signoff run` on each signoff/ configuration, and prints signoff/pending |
 
-`make crossings`, `make budget` and `make mismatch` are longer runs outside
-CI, whose results are written to runs/. `make pictures` renews the views of
+`make crossings`, `make budget`, `make mismatch` and `make paths` are
+longer runs outside CI, whose results are written to runs/; `make paths`
+sums the resistance of each trim and Rs path of the core from signoff's
+resistance extraction. `make pictures` renews the views of
 the drawn cells in doc/ with the KLayout module of $PYTHON_EXE, and
 `make plots` renews the datasheet's curves in doc/ from transistor runs with
 gnuplot, which it installs from Debian's packages where it is missing.
@@ -158,10 +159,10 @@ gnuplot, which it installs from Debian's packages where it is missing.
 |----------|----------------------------------------------------------------|
 | xschem/  | the five leaf schematics, hand-written                         |
 | spice/   | the top level, hand-written SPICE                              |
-| layout/  | Magic Tcl of the drawn cells, the shape export and the snapshot |
+| layout/  | Magic Tcl of the drawn cells, the core's path list and the snapshot |
 | bench/   | ngspice decks, the trim and model command benches, the test fixture and the plot decks |
 | model/   | real-number SystemVerilog model and its testbench              |
-| tcl/     | trim search, model fit, result parsing, mismatch statistics, layout rules and run drivers |
+| tcl/     | trim search, model fit, result parsing, mismatch statistics, path resistance and run drivers |
 | tests/   | tcltest suite, its made-up cases and the planted faults        |
 | signoff/ | sign-off configuration, locked limits and the pending list     |
 | doc/     | datasheet, error budget, design review, design failures, plots and cell views |

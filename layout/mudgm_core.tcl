@@ -247,6 +247,8 @@ set top         111.1
 array set band {
     NB,g  {3.4 4.4}    NB,c  {1.5 2.9}    NB,v1 {-0.8 1.0}   NB,s {-4.4 -1.6}
     NA,g  {3.4 4.4}    NA,c  {1.5 2.9}    NA,v1 {-0.8 1.0}   NA,s {-4.4 -1.6}
+    NB,v1x {-3.1 1.0}  NB,sx {-4.4 -3.6}
+    NA,v1x {-3.1 1.0}  NA,sx {-4.4 -3.6}
     SW,a  {0.25 7.3}   SW,b  {-7.3 -0.25}
 }
 
@@ -303,7 +305,7 @@ foreach row {NB NA} tie {31.0 43.4} {
         } elseif {$column in $mn1($row)} {
             set name MN1_${row}$column
             mos $name sg13_lv_nmos 10 2 2 $x $row
-            columns $name v1 g
+            columns $name v1x g
         } else {
             set name MN2_${row}$column
             mos $name sg13_lv_nmos 10 2 2 $x $row
@@ -315,9 +317,26 @@ foreach row {NB NA} tie {31.0 43.4} {
 
     set x0 [expr {$first + $pitch}]
     set x1 [expr {$first + 10 * $pitch + 5.06}]
-    foreach net {g c s} {
+    foreach net {g c} {
         lassign $band($row,$net) y0 y1
         rect m2 $x0 [expr {$rowy($row) + $y0}] $x1 [expr {$rowy($row) + $y1}]
+    }
+
+    # Over each MN1 unit the s band narrows so that the v1 band reaches
+    # down and the MN1 source strips take more Via1 cuts.
+    lassign $band($row,sx) y0 y1
+    rect m2 $x0 [expr {$rowy($row) + $y0}] $x1 [expr {$rowy($row) + $y1}]
+    set edges [list $x0]
+    foreach column $mn1($row) {
+        set cx [lindex $device($pair($row,$column)) 0]
+        lappend edges [expr {$cx - 3.2}] [expr {$cx + 3.2}]
+        lassign $band($row,v1x) y0 y1
+        rect m2 [expr {$cx - 2.6}] [expr {$rowy($row) + $y0}] [expr {$cx + 2.6}] [expr {$rowy($row) + $y1}]
+    }
+    lappend edges $x1
+    lassign $band($row,s) y0 y1
+    foreach {e0 e1} $edges {
+        rect m2 $e0 [expr {$rowy($row) + $y0}] $e1 [expr {$rowy($row) + $y1}]
     }
     lassign $mn1($row) low high
     lassign $device($pair($row,$low)) xl
@@ -559,12 +578,35 @@ cuts via2 37.25 [expr {$rowy(NB) + $s0 + 0.05}] 39.55 [expr {$rowy(NB) + $s1 - 0
 cuts via2 37.25 [expr {$rowy(NA) + $s0 + 0.05}] 39.55 [expr {$rowy(NA) + $s1 - 0.05}]
 
 lassign [end_pad U 14 1] x0 x1
-cuts via2 [expr {$x0 + 0.05}] [expr {$rowy(U) - 2.43}] [expr {$x1 - 0.05}] [expr {$rowy(U) + 2.43}]
+set yb [expr {$rowy(L) + 2.48 + 0.25}]
+rect m1 $x0 $yb $x1 [expr {$rowy(U) - 2.48}]
+cuts via1 [expr {$x0 + 0.05}] [expr {$yb + 0.05}] [expr {$x1 - 0.05}] [expr {$rowy(U) - 2.43}]
+rect m2 30.7 $yb $x1 $yu
+cuts via2 30.75 [expr {$yb + 0.05}] [expr {$x1 - 0.05}] [expr {$yu - 0.05}]
 lassign $band(NA,v1) v0 v1
-rect m3 34.5 [expr {$rowy(U) + 0.5}] $x1 [expr {$yu + 0.8}]
-rect m3 34.5 [expr {$rowy(U) + 0.5}] 36.9 [expr {$rowy(NA) + $v1}]
+rect m3 30.7 $yb $x1 [expr {$yu + 0.8}]
+rect m3 30.7 [expr {$rowy(U) + 0.5}] 36.9 [expr {$rowy(NA) + $v1}]
+# Each v1 band is doubled on Metal3 with Via2 along its length, broken
+# where the s trunk (lower row) or the g and c trunks (upper row) cross it.
+array set crossing {
+    NB {37.2 39.6}
+    NA {27.85 28.35 29.85 30.35}
+}
 foreach row {NB NA} {
-    cuts via2 34.55 [expr {$rowy($row) + $v0 + 0.05}] 36.85 [expr {$rowy($row) + $v1 - 0.05}]
+    lassign $mn1($row) low high
+    set xl [expr {[lindex $device($pair($row,$low)) 0] - 2.53}]
+    set xh [expr {[lindex $device($pair($row,$high)) 0] + 2.53}]
+    set edges [list $xl]
+    foreach {c0 c1} $crossing($row) {
+        lappend edges [expr {$c0 - 0.3}] [expr {$c1 + 0.3}]
+    }
+    lappend edges $xh
+    foreach {x0 x1} $edges {
+        set y0 [expr {$rowy($row) + $v0}]
+        set y1 [expr {$rowy($row) + $v1}]
+        rect m3 $x0 $y0 $x1 $y1
+        cuts via2 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
+    }
 }
 
 set star [lindex $ties 1]

@@ -535,8 +535,8 @@ foreach {name net_a net_b} $segments {
         set xa0 $x0
         set xa1 $x1
     } else {
-        set xa0 [expr {[joint_x $ja] - 0.7}]
-        set xa1 [expr {[joint_x $ja] + 0.7}]
+        set xa0 [expr {[joint_x $ja] - 0.8}]
+        set xa1 [expr {[joint_x $ja] + 0.8}]
     }
 
     set x0 [expr {$xb - 8.95}]
@@ -549,13 +549,13 @@ foreach {name net_a net_b} $segments {
     lassign $band(SW,a) a0 a1
     lassign $band(SW,b) b0 b1
     rect m2 [expr {min($x0 + 0.51, $xa0)}] [expr {$ys + $a0}] [expr {$x0 + 7.95}] [expr {$ys + $a1}]
-    rect m2 $x0 [expr {$ys + $b0}] [expr {$xb + 0.7}] [expr {$ys + $b1}]
+    rect m2 $x0 [expr {$ys + $b0}] [expr {$xb + 0.9}] [expr {$ys + $b1}]
     rect m2 $xa0 [expr {$ys + $a0}] $xa1 $yl
-    rect m2 [expr {$xb - 0.7}] [expr {$ys + $b0}] [expr {$xb + 0.7}] $yl
+    rect m2 [expr {$xb - 0.7}] [expr {$ys + $b0}] [expr {$xb + 0.9}] $yl
 
     set yp [expr {$rowy(L) - 2.6}]
-    rect m3 [expr {$x0 + 0.5}] [expr {$ys + $b0}] [expr {$xb + 0.7}] $yp
-    rect m3 [expr {$xb - 0.7}] $yp [expr {$xb + 0.7}] $yl
+    rect m3 [expr {$x0 + 0.5}] [expr {$ys + $b0}] [expr {$xb + 0.9}] $yp
+    rect m3 [expr {$xb - 0.7}] $yp [expr {$xb + 0.9}] $yl
     cuts via2 [expr {$xb - 0.65}] [expr {$rowy(L) - 2.43}] [expr {$xb + 0.65}] [expr {$rowy(L) + 2.43}]
     cuts via2 [expr {$x0 + 0.55}] [expr {$ys + $b0 + 0.05}] [expr {$xb + 0.65}] [expr {$ys + $b1 - 0.05}]
 }

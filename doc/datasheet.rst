@@ -65,15 +65,16 @@ The pins are listed below, all referred to VSS.
 
 The conditions of every row are a supply of 1.08 to 1.32 V, 0 to 110 C and
 the trim code of the corner. The corners are tt (1.2 V, 27 C, code 8), slow
-(ss with wcs passives, 1.08 V, 0 C, code 11) and fast (ff with bcs passives,
+(ss with wcs passives, 1.08 V, 0 C, code 12) and fast (ff with bcs passives,
 1.32 V, 110 C, code 4). Each output drives the diode-connected input of its
 consumer and 1 pF of wire, and the supply comes through 10 ohm.
 
 The table below gives each row of the specification, the locked limit and
 the worst value over every output and the three corners. Every figure comes
-from ``signoff run signoff/mudgm.toml`` with the core, start-up and cascode
-bias extracted from their layouts (capacitance only) and the filter and bank
-as schematics, which the table calls drawn. signoff's report says "met on
+from ``signoff run signoff/mudgm.toml`` with the core extracted from its
+layout with wire resistance and capacitance, the start-up and cascode bias
+extracted with capacitance only, and the filter and bank as schematics,
+which the table calls drawn. signoff's report says "met on
 the schematic" for these rows, because the filter and bank have no layout.
 The mismatch rows run 30 fixed-seed samples at each corner.
 
@@ -329,9 +330,14 @@ remove most of the core's noise above 100 kHz (doc/plot_noise.png).
 
 The core, start-up and cascode bias are drawn, each by one Magic Tcl script
 under layout/ that places the kit's PCells. Each is clean in the kit's DRC
-and matches its schematic in LVS through signoff, and its row is simulated
-with the cell extracted (capacitance only). The filter and bank are
-schematics with estimated wire loads. The drawn cells are listed below.
+and matches its schematic in LVS through signoff, whose DRC also runs the
+kit's latch-up rule (LU.b) and wide-line spacing rules. The rows of
+signoff/mudgm.toml run with the core extracted with wire resistance and
+capacitance, and the start-up and cascode bias with capacitance only, since
+only the core carries a DC current through its wiring that sets a figure.
+The filter and bank are schematics with estimated wire loads. The drawn
+cells are listed below; each area is signoff's figure and each wiring
+capacitance the sum of the capacitors in the cell's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -342,8 +348,8 @@ schematics with estimated wire loads. The drawn cells are listed below.
      - Wiring
      - Picture
    * - mudgm_core
-     - 10,674 um2
-     - 698 fF
+     - 8,422 um2
+     - 809 fF (rc)
      - doc/mudgm_core.png
    * - mudgm_start
      - 339 um2
@@ -354,13 +360,113 @@ schematics with estimated wire loads. The drawn cells are listed below.
      - 45 fF
      - doc/mudgm_casbias.png
 
-The core places MN2A, MN2B, MN1, MN2C and MN2D in one row between dummies,
-the K-ratio pair in common centroid. MP1 and MP2 are interdigitated in one
-16-finger diffusion, and the PMOS cascodes alternate as ABBAABBAAB. The 56
-rppd units of Rs lie in one row with a dummy at each end, beside the four
-trim switches. tcl/check_rules.tcl measures the latch-up tie distance (LU.b)
-and the wide-line spacing rules on the drawn cells besides the kit's deck.
-The farthest N+ lies 11.3 um from a substrate tie against 20 um allowed.
+The core (76.2 um by 111.1 um) is drawn from the bottom up as the trim
+switches, the two rows of Rs, the K = 4 pair in two rows, the NMOS
+cascodes, and the PMOS cascodes and mirror in one n-well.
+
+* The K = 4 pair is a two-dimensional common centroid: two rows of ten
+  20u/2u units between dummies, with MN1's four units in columns 2 and 7
+  of the lower row and 1 and 8 of the upper row among the sixteen MN2
+  units, so both devices share their centroid along and across the rows.
+  Every unit has its own diffusion.
+* The top of Rs (s) comes up at the centre on Metal2 and on a 2.4 um
+  Metal3 trunk with Via2 arrays into both rows' s bands. The bottom of Rs
+  runs on a 6.2 um Metal3 trunk to both rows' MN1 source bands, which are
+  doubled on Metal3 with Via2 along their length, and meets the substrate
+  ties at one point, so MN1's sources and the bottom of Rs join VSS there.
+* MP1 and MP2 share one 18-finger diffusion, drains ABBAABBA, whose end
+  fingers are dummy gates tied to VDD, so that both devices see the same
+  diffusion on each side. The n-well edge lies 4.8 um beyond the mirror's
+  diffusion and 4.0 um beyond the cascodes', which alternate as
+  ABBAABBAAB between dummies.
+* The 56 rppd units of Rs run as a ring in two rows of 28, each row with a
+  dummy at each end. The lower row holds the trim segments, each with its
+  switch (16 fingers of 15u/0.13u) right under the joints that it shorts.
+  Each tap sits on a 1.4 um pad with a Via1 array (36 cuts); the left tap
+  of a segment comes down a 1.6 um Metal2 column onto the switch's upper
+  band, and the right tap through a Via2 array (36 cuts) onto a Metal3
+  plate over the switch, which meets its lower band through a second Via2
+  array.
+
+The resistance of each trim switch path and of each end of Rs is read from
+Magic's resistance extraction by ``make paths`` (tcl/paths.tcl over the
+rc-extracted core, paths named in layout/mudgm_core.paths, record in
+runs/paths.txt). Each figure runs from the rppd terminal, in the unit's
+resistive body, to the switch's source and drain strips or to the MOS
+sources, so it holds the rppd head's own poly contacts: 14 contacts of
+15 ohm a cut in the kit's extraction rules, 1.07 ohm a head, and 0.54 ohm
+for the two heads that meet at a tap. The kit's rppd model with
+``postsim=1`` leaves 0.9 ohm of each end for the extraction to supply, so
+those contacts belong to the unit and not to the wiring; the last column
+gives the wiring beyond them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 14 14 12
+
+   * - Path
+     - From, to
+     - Extracted
+     - Heads
+     - Wiring
+   * - sw3_r8l
+     - fold of the two rows, to SW3
+     - 1.580 ohm
+     - 0.54 ohm
+     - 1.04 ohm
+   * - sw3_r8h
+     - joint 9, to SW3
+     - 1.272 ohm
+     - 0.54 ohm
+     - 0.74 ohm
+   * - sw2_r4l
+     - joint 11, to SW2
+     - 1.224 ohm
+     - 0.54 ohm
+     - 0.69 ohm
+   * - sw2_r4h
+     - joint 15, to SW2
+     - 1.272 ohm
+     - 0.54 ohm
+     - 0.74 ohm
+   * - sw1_r2l
+     - joint 19, to SW1
+     - 1.213 ohm
+     - 0.54 ohm
+     - 0.68 ohm
+   * - sw1_r2h
+     - joint 21, to SW1
+     - 1.272 ohm
+     - 0.54 ohm
+     - 0.74 ohm
+   * - sw0_r1l
+     - joint 26, to SW0
+     - 1.223 ohm
+     - 0.54 ohm
+     - 0.69 ohm
+   * - sw0_r1h
+     - joint 27, to SW0
+     - 1.272 ohm
+     - 0.54 ohm
+     - 0.74 ohm
+   * - rs_top
+     - top of Rs, to the sixteen MN2 sources
+     - 1.907 ohm
+     - 1.07 ohm
+     - 0.84 ohm
+   * - rs_bottom
+     - bottom of Rs, to the four MN1 sources
+     - 1.999 ohm
+     - 1.07 ohm
+     - 0.93 ohm
+
+Every path is under 2 ohm as extracted and under 1.1 ohm beyond the heads,
+against 52 ohm for a unit. A count from the drawing, at about 9 ohm a cut
+and 0.09 ohm a square, agrees: a right tap's 36 Via1 and 36 Via2 cuts add
+0.5 ohm and its Metal3 plate under a square, and a left tap's 36 Via1 cuts
+add 0.25 ohm and its Metal2 column about four squares (0.35 ohm) above the
+switch's 7 um band. With these paths the trim bench picks code 8 at tt, as
+on the schematic (Section 4).
 
 7. Model
 ========
@@ -485,7 +591,19 @@ The items below stay open in signoff/pending with their reasons.
        against 0.3 % at every corner. Three recorded attempts are in
        doc/design_failures.rst note 10. The sink output resistance would
        have to double. The locked row mismatch_sink_source (sigma) is met.
-   * - function_code_slow
-     - The trim bench picks code 12 at slow with the cells extracted, where
-       the locked corner holds code 11 from the schematic. Row function is
-       met at both codes (17.47 uA at 11 and 17.97 uA at 12).
+   * - trim_code_slow
+     - The trim bench picks code 11 at slow on the redrawn core (sinks
+       19.72 uA, sources 19.83 uA at 27 C; code 12 gives 20.32 and
+       20.43 uA), where the locked corner holds code 12, which the core
+       drawn before the redraw picked through its resistive taps. Row
+       function at slow is met at both codes (17.65 uA at 11 and 18.18 uA
+       at 12, ``signoff sim dc --corner slow --at trim=N``).
+   * - power_down, trim_loading
+     - The power-down pin and the trim code stepped while running are not
+       built yet (architecture Section 8; review R5-4, R5-5 and R5-9).
+   * - cell_mudgm_filter, cell_mudgm_bank, cell_mudgm_top
+     - The filter, the bank and the top level are not drawn yet; their
+       locked limits files are in no configuration until they are (review
+       R5-6 to R5-8).
+   * - variant_mudgm_hv
+     - The 3.3 V variant is not built yet (review R6-1 to R6-3).

@@ -247,3 +247,50 @@ solution they agree within Newton's tolerance, at most 62 nA over the 900
 samples of ``make mismatch``. A first limit of 1 nA voided six of those
 samples, each solved by gmin stepping. tests/dc_solution.test forces a 200 us trapezoidal fallback at
 tt and sees 3.0 uA of disagreement void all three pair figures.
+
+20. Trim taps as resistive as a unit in the first drawn core
+============================================================
+
+The first drawn core reached each Rs tap through one Via1 and one Via2 cut
+and long Metal2 and Metal3 runs, because the four trim switches sat in a
+row beside Rs rather than under their taps, and the common source s was fed
+from one end of the pair row. Extraction with capacitance only could not
+show it. With the core extracted with wire resistance as well (``parasitics
+= "rc"`` in signoff/mudgm.toml), ``signoff sim signoff/mudgm.toml trim
+--corner tt`` on that drawing gave 19.21 uA at code 8, picked code 10, and
+its steps ran from 0.863 % to 4.508 %. The core was redrawn: each switch
+right under the joints that it shorts, every tap on a pad with a Via1 array,
+the right tap of each segment on a Metal3 plate with Via2 arrays over its
+switch, the pair as a two-dimensional common centroid fed from the centre.
+On the redrawn core the trim bench picks code 8 at tt, and every tap path
+extracts under 1.6 ohm (``make paths``, runs/paths.txt). The core stays
+extracted with wire resistance in signoff/mudgm.toml and
+signoff/mudgm_core.toml.
+
+21. The bottom end of Rs over 2 ohm in the redrawn core
+=======================================================
+
+In the first redraw the bottom of Rs reached MN1's sources through a
+1.1 um pad with one Via2 array over the pad, a 2.4 um Metal3 trunk and two
+1.8 um Metal2 bands on which each MN1 source strip took four Via1 cuts.
+``make paths`` read 2.875 ohm against 2 ohm (rs_bottom, rc extraction,
+both ends of the path counted as ``make paths`` counts them). Attempts,
+each read by ``make paths``:
+
+* Metal2 and Metal3 over a 3.4 um by 5 um region beside the pad, with a
+  Via2 array over all of it: 2.724 ohm.
+* The pad's Metal1 and Via1 array extended down between the two Rs rows:
+  2.681 ohm. The unit's own head contacts (14 poly contacts, about
+  1.07 ohm) stay in every end of Rs.
+* The Metal3 trunk widened from 2.4 um to 6.2 um, with the Via2 region
+  under it: 2.282 ohm.
+* Metal3 over both v1 bands with Via2 along their length, broken where the
+  s, g and c trunks cross: 2.178 ohm.
+* Over each MN1 unit the s band narrowed to 0.8 um so that the v1 band
+  reaches 4.1 um down and each MN1 source strip takes ten Via1 cuts:
+  1.999 ohm, with rs_top rising from 1.896 to 1.907 ohm.
+
+The first extension of the Metal2 and Metal3 region came 0.20 um from the
+lower row's tap pads (M2.b and M3.b, 0.21 um) and was moved 0.05 um up. The
+first taller v1 bands touched the s band beside each MN1 unit and shorted s
+to VSS in LVS; the s band now stops 0.6 um short of the v1 band there.

@@ -16,7 +16,12 @@ and the test or run that covers it, with its outcome. Outcomes name the run
 that made them. DR and R2 outcomes are from the schematic first cut. R3
 outcomes are from the circuit with the core, start-up and cascode bias
 drawn and extracted (capacitance only) and the filter and bank schematic,
-unless a row says otherwise.
+unless a row says otherwise. A fifth round (R5) read the drawn core against
+the kit's sheet and via resistances, and the plan of the power-down mode and
+of the whole generator drawn. R5 outcomes are from the redrawn core
+extracted with wire resistance and capacitance, the start-up and cascode
+bias with capacitance only, and the filter and bank schematic. R5-4 to R5-9
+belong to parts not built yet and are listed in signoff/pending.
 
 1. Findings
 ===========
@@ -231,3 +236,92 @@ The table below holds one row for each finding.
        ``make crossings`` (runs/crossings.txt). It trims to code 12 at
        27 C, and every binding row is met there at 110 C (27.43 to
        27.56 uA, sink compliance 0.45 %, supply 0.90 %).
+   * - R5-1
+     - Each Rs tap reached its switch through one Via1 and one Via2 cut and
+       long Metal2 and Metal3 runs, about 30 ohm a tap against 52 ohm for
+       a unit. With the core extracted with wire resistance, code 8 gave
+       19.21 uA at tt and the trim bench picked 10, with steps from
+       0.863 % to 4.508 % (design_failures.rst note 20).
+     - serious
+     - Core redrawn: each switch under the joints that it shorts, every tap
+       on a 1.4 um pad with a Via1 array, left taps down 1.6 um Metal2
+       columns, right taps through Via2 arrays onto Metal3 plates over
+       their switches, the ends of Rs on 2.4 um and 6.2 um Metal3 trunks
+       with Via2 arrays. The core is extracted with wire resistance in
+       signoff/mudgm.toml and signoff/mudgm_core.toml.
+     - ``make paths`` (runs/paths.txt, rc extraction): tap paths 1.213 to
+       1.580 ohm and the ends of Rs 1.907 and 1.999 ohm, each holding the
+       rppd heads' own contacts (1.07 ohm a head), so the wiring adds at
+       most 1.04 ohm; the datasheet's Section 6 gives every path. Trim
+       bench on the redrawn core (``signoff run``): TRIMFIGURES
+   * - R5-2
+     - MP1 and MP2 ran a b b a a b b a in one diffusion, so only MP1 owned
+       both diffusion ends, and the n-well edge lay 2.8 um away.
+     - minor
+     - MP1 and MP2 in one 18-finger diffusion whose end fingers are dummy
+       gates on VDD; the n-well edge 4.8 um beyond the mirror's diffusion
+       and 4.0 um beyond the cascodes'.
+     - LVS of signoff/mudgm_core.toml passes with the dummies on VDD; the
+       function, trim and mismatch rows of signoff/mudgm.toml on the
+       redrawn core are met (MISMATCHFIGURES).
+   * - R5-3
+     - The K = 4 pair was one 113 um row with MN1 one solid block, the
+       common source s fed from the left end, and MN1's source and the
+       bottom of Rs returned to VSS at different points.
+     - serious
+     - Two rows of ten 20u/2u units between dummies, MN1's four units in
+       columns 2 and 7 of the lower row and 1 and 8 of the upper row among
+       the sixteen MN2 units; s fed from the centre on a Metal3 trunk with
+       Via2 arrays; the bottom of Rs and MN1's sources meeting the
+       substrate ties at one point.
+     - LVS passes; the planted fault core_unit_source (one MN2 unit's
+       sources on the v1 band) fails LVS as it should. ``make paths``:
+       rs_top 1.907 ohm to the sixteen MN2 sources. function_tt on the
+       redrawn core: FUNCTIONFIGURES.
+   * - R5-4
+     - At fast with PD high, parked gates leave each output stack at zero
+       gate-source voltage; a sink passes 810 nA from its pin.
+     - serious
+     - Planned (architecture Section 8): every output cascode reverse
+       biased in power-down.
+     - Not built yet; belongs to the power-down mode and stands in
+       signoff/pending (power_down, review_R5_4).
+   * - R5-5
+     - Weak park switches may leave the beta multiplier at a reduced current
+       at ss, 1.08 V and 110 C.
+     - serious
+     - Planned: minimum-length parks on vp, vn and g taking five times the
+       core current there, and the PD crossings in ``make crossings``.
+     - Not built yet; belongs to the power-down mode and stands in
+       signoff/pending (power_down, review_R5_5).
+   * - R5-6
+     - The bank does not fit its 9,000 um2 budget beside its MIMs.
+     - minor
+     - Planned: the vcp MIMs over the bank's device rows, the bank at about
+       10,000 um2.
+     - Not built yet; belongs to the drawing of the bank and the top and
+       stands in signoff/pending (cell_mudgm_bank, review_R5_6).
+   * - R5-7
+     - The MIM top plates face a chip's top metal, which could couple its
+       noise into the filtered gates.
+     - serious
+     - Planned: the top's LEF obstructs every routing layer up to TopMetal2,
+       and TopMetal2 strips on the return rail cover the MIM groups.
+     - Not built yet; belongs to the drawing of the top and stands in
+       signoff/pending (cell_mudgm_top, review_R5_7).
+   * - R5-8
+     - The drawn top would leave the rows without routing loads and without
+       IR drop in the bank's rails.
+     - serious
+     - Planned: the top's extracted loads in spice/mudgm.spice, and each
+       rail carrying output current under 20 uV.
+     - Not built yet; belongs to the drawing of the bank and the top and
+       stands in signoff/pending (cell_mudgm_top, review_R5_8).
+   * - R5-9
+     - A 1 uA power-down supply current is out of reach at fast, where the
+       lv NMOS leakage sets a floor of about 10 uA.
+     - serious
+     - Planned: power-down supply rows of 1 uA at tt and slow and 15 uA at
+       fast, with a device-by-device budget.
+     - Not built yet; belongs to the power-down mode and stands in
+       signoff/pending (power_down, review_R5_9).

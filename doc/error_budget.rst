@@ -15,7 +15,7 @@ the blocks. Core, noise and temperature figures come from ``make budget``
 the filter and bank schematic. Slow is ss with wcs passives at 0 C and fast
 is ff with bcs passives at 110 C. In ``make budget`` slow and fast run at the
 codes that the trim bench picks at 27 C (12 and 4) unless code 8 is stated,
-and the locked corners of ``signoff run`` hold 11 and 4.
+and the locked corners of ``signoff run`` hold 12 and 4.
 
 1. Core operating point
 =======================

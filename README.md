@@ -59,10 +59,11 @@ datasheet, with the trim, the application, the layout and the model.
 
 The table below is from `signoff run signoff/mudgm.toml` in `.ci/run` on a
 clean clone, which took 5 min 8 s for all four configurations, at the locked
-corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 11) and
-fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with the core, start-up
-and cascode bias extracted from their layouts (capacitance only) and the
-filter and bank as schematics, which the Netlist column calls drawn.
+corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 12) and
+fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with the core extracted
+from its layout with wire resistance and capacitance, the start-up and
+cascode bias with capacitance only, and the filter and bank as schematics,
+which the Netlist column calls drawn.
 signoff's own report says "met on the schematic" for these rows, because two
 of the five leaves have no layout. Worst is the worst value over every
 output, corner and ramp. The last three rows are the project's own, beyond

@@ -294,3 +294,17 @@ The first extension of the Metal2 and Metal3 region came 0.20 um from the
 lower row's tap pads (M2.b and M3.b, 0.21 um) and was moved 0.05 um up. The
 first taller v1 bands touched the s band beside each MN1 unit and shorted s
 to VSS in LVS; the s band now stops 0.6 um short of the v1 band there.
+
+22. The 10 ms ramp bench timed out with the core extracted with resistance
+==========================================================================
+
+With the core extracted with wire resistance as well as capacitance (about
+3,700 resistors in the extracted netlist) the 10 ms supply ramp of
+bench/ramp.sp, held to a 0.2 us maximum step, had not finished at tt after
+the bench's 10 minutes, and rows startup_ramp_10ms, startup_ramp_10ms_alive
+and kick_rearm gave no value in the clean-clone CI run. A 1 ms ramp on the
+same netlist took 110 s at a 0.2 us step and 28 s at a 1 us step, with the
+same figures (20.0936 uA at tt, settle 0 %, no re-arm). The bench now holds
+a 1 us maximum step; ``signoff sim signoff/mudgm.toml ramp --corner tt``
+then takes 2 min 34 s and gives 20.094 to 20.108 uA, settle under
+0.0001 % and no re-arm (rc-extracted core).

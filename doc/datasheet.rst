@@ -240,9 +240,9 @@ from the same run.
 
 ``make crossings`` (runs/crossings.txt) repeats every bench at ss with bcs
 resistors at 0 C and at ff with wcs, ff with bcs and ss with wcs at 110 C,
-all at 1.08 V and each trimmed at 27 C first. Every binding row is met
-there, and so is the stretch row psr_1mhz (at most 1.66 uA/V, at
-ss/bcs). ``make mismatch`` (runs/mismatch.txt, schematic) runs 300 samples
+all at 1.08 V and each trimmed at 27 C first (8 min 27 s, core extracted
+with wire resistance). Every binding row is met there, and so is the
+stretch row psr_1mhz (at most 1.78 uA/V, at ss/bcs). ``make mismatch`` (runs/mismatch.txt, schematic) runs 300 samples
 at each corner and gives sigmas of at most 0.61 % between sinks, 0.43 %
 between sources and 0.74 % between a sink and a source.
 
@@ -290,8 +290,8 @@ largest where several bits change at once.
      - 2.94 %
 
 The code is chosen on each die at 27 C as the one whose outputs lie nearest
-20 uA (tcl/trim.tcl). The picked codes run from 4 to 12 over the corners
-and the crossings of runs/crossings.txt, so at least three codes remain at
+20 uA (tcl/trim.tcl). The picked codes run from 4 to 11 over the corners
+and the crossings of runs/crossings.txt, so at least four codes remain at
 either end. With a step under 3 %, the trimmed current lies within 1.5 % of
 20 uA before mismatch.
 

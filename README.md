@@ -113,8 +113,8 @@ together in signoff/mudgm.toml.
 `make crossings` repeats every bench at ss with bcs resistors (0 C), ff
 with wcs resistors (110 C), ff with bcs resistors (110 C) and ss with wcs
 resistors (110 C), all at 1.08 V and each trimmed first, and records the
-result in runs/crossings.txt. Every binding row is met there, and so is the
-stretch row psr_1mhz (at most 1.66 uA/V, at ss/bcs).
+result in runs/crossings.txt (8 min 27 s). Every binding row is met there,
+and so is the stretch row psr_1mhz (at most 1.78 uA/V, at ss/bcs).
 `make mismatch` runs 300 samples at each corner on the schematic and
 records the mean and sigma of each pair in runs/mismatch.txt. The sinks run
 0.12 % below the sources at tt, 0.64 % below at slow and 0.43 % above at

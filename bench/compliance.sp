@@ -10,7 +10,8 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 xtrim trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
-xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+xpd  pd mudgm_pd_low
+xdut vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
 
 * All sinks share one swept level and all sources another, each through its ammeter
 vsinks   sinks   0 0.6

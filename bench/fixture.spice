@@ -19,6 +19,14 @@ rbit3 bit3 trim3 1k
 .ends
 
 * ---------------------------------------------------------------------------
+*  Power-down pin, held low through 1 kohm
+* ---------------------------------------------------------------------------
+.subckt mudgm_pd_low pd
+vlow low 0 0
+rlow low pd 1k
+.ends
+
+* ---------------------------------------------------------------------------
 *  Consumers
 * ---------------------------------------------------------------------------
 * Each output sees the diode-connected input of its consumer and 1 pF of wire.
@@ -45,7 +53,8 @@ hsense sense 0 vsense 1
 .subckt mudgm_fixture supply load sense0 sense1 sense2 sense3 sense4 sense5 params: code=8
 rsupply supply vdd 10
 xtrim   trim0 trim1 trim2 trim3 mudgm_trim_drive code={code}
-xdut    vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+xpd     pd mudgm_pd_low
+xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
 xsink0  isnk0 load sense0 mudgm_sink_consumer
 xsink1  isnk1 load sense1 mudgm_sink_consumer
 xsink2  isnk2 load sense2 mudgm_sink_consumer

@@ -14,12 +14,13 @@ vload   load   0 {vdd}
 rsupply supply vdd 10
 vstart  vdd vstart 0
 xtrim trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
+xpd   pd mudgm_pd_low
 
-xcore  vdd    0 trim0 trim1 trim2 trim3 vcp vp vn                   mudgm_core
-xstart vstart 0 vp vcp vn                                           mudgm_start
-xcas   vdd    0 vn vcp                                              mudgm_casbias
-xfilt  vdd    0 vp vpf vnr vnf                                      mudgm_filter
-xbank  vdd    0 vp vpf vnf vnr vcp isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_bank
+xcore  vdd    0 trim0 trim1 trim2 trim3 vcp vp vn awake sleep                   mudgm_core
+xstart vstart 0 vp vcp vn pd awake sleep                                      mudgm_start
+xcas   vdd    0 vn vcp awake                                                  mudgm_casbias
+xfilt  vdd    0 vp vpf vnr vnf awake sleep                                    mudgm_filter
+xbank  vdd    0 vp vpf vnf vnr vcp isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 awake sleep mudgm_bank
 
 xsink0 isnk0 load s0 mudgm_sink_consumer
 xsink1 isnk1 load s1 mudgm_sink_consumer

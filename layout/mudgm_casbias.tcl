@@ -37,13 +37,13 @@ proc pin {name layer x0 y0 x1 y1 index} {
 }
 
 # Places a PCell with the centre of its left ring side at x and of its
-# bottom ring side at y = 0. Returns the origin and the half size.
-proc device {name type x parameters} {
-    box values $x 0 $x 0
+# bottom ring side at y. Returns the origin and the half size.
+proc device {name type x parameters {y 0}} {
+    box values $x $y $x $y
     magic::gencell sg13g2::$type $name {*}$parameters
     lassign [cellname list property [instance list celldef $name] FIXED_BBOX] \
         x0 y0 x1 y1
-    return [list [expr {$x - $x0}] [expr {-$y0}] $x1 $y1]
+    return [list [expr {$x - $x0}] [expr {$y - $y0}] $x1 $y1]
 }
 
 # ---------------------------------------------------------------------------
@@ -189,6 +189,45 @@ jumper MPB  vcp [expr {[get MPB right] + 1.0}]
 jumper MNB  y   [expr {[get MNBC right] + 1.0}]
 gate MNBC
 
+# ---------------------------------------------------------------------------
+#  Power-down park
+# ---------------------------------------------------------------------------
+# MPDVCP holds vcp at vdd in power-down, so that every PMOS cascode is off.
+# It sits above MPB with its ring on the MPB ring, so it needs no track.
+
+set left   [get MPB left]
+set bottom [expr {[get MPB top] + 1.0}]
+lassign [device MPDVCP sg13_lv_pmos $left \
+    {w 0.5 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0} $bottom] park_x park_y
+
+# One n-well with MPB, and the left ring sides joined on Metal1
+rect nwell [expr {$left - 0.46}] [get MPB top] [expr {$left + 1.99}] $bottom
+rect m1 [expr {$left - 0.08}] [get MPB top] [expr {$left + 0.08}] $bottom
+
+# Source on the ring, drain over to the vcp jumper of MPB. Between the gate
+# pads there is room for a Via1 with Metal2 only 0.2 um wide.
+rect m1 [expr {$left - 0.08}] [expr {$park_y - 0.18}] [expr {$park_x - 0.125}] \
+    [expr {$park_y + 0.18}]
+set xjump [expr {[get MPB right] + 1.0}]
+rect via1 [expr {$park_x + 0.155}] [expr {$park_y - 0.1}] [expr {$park_x + 0.355}] \
+    [expr {$park_y + 0.1}]
+rect m2 [expr {$park_x + 0.105}] [expr {$park_y - 0.1}] [expr {$xjump + 0.15}] \
+    [expr {$park_y + 0.1}]
+via via2 m2 m3 $xjump $park_y
+rect m3 [expr {$xjump - 0.15}] [get MPB ytop] [expr {$xjump + 0.15}] \
+    [expr {$park_y + 0.15}]
+
+# Lower gate pad widened to the left to its minimum area, since the MPB
+# gate bar lies just below it
+rect m2 [expr {$park_x - 0.6}] [expr {$park_y - 0.615}] [expr {$park_x + 0.1}] \
+    [expr {$park_y - 0.325}]
+
+# Gate on Metal2 up to the top edge, as wide as its pad
+select top cell
+set edge [lindex [box values] 3]
+select clear
+rect m2 [expr {$park_x - 0.1}] [expr {$park_y + 0.325}] [expr {$park_x + 0.1}] $edge
+
 foreach net [array names reach] {
     lassign $reach($net) low high
     rect m2 [expr {$low - 0.25}] [expr {$track($net) - 0.15}] \
@@ -215,6 +254,7 @@ trackpin vdd 1
 trackpin vss 2
 gatepin  vn  MNBC 3
 trackpin vcp 4
+pin awake m2 [expr {$park_x - 0.1}] [expr {$edge - 0.6}] [expr {$park_x + 0.1}] $edge 5
 
 # ---------------------------------------------------------------------------
 #  Output

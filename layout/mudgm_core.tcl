@@ -679,6 +679,54 @@ via2  $x [expr {$rowy(P1) + $bus(P1,vdd)}]
 stack $x $ntap_high
 
 # ---------------------------------------------------------------------------
+#  Power-down parks
+# ---------------------------------------------------------------------------
+# The NMOS parks sit left of the cascode row and MPDVP in the n-well's left
+# margin, each centred on the bus of the net it pulls, so its drain strip
+# takes one Via1 under the bus run out to it. Minimum length throughout.
+# The loop holds itself on until a park takes about a fifth of the 27.5 uA
+# the core carries at ss, 1.08 V and 110 C, so each park is sized for ten
+# times that or more.
+
+set rowy(PG) [expr {$rowy(N2) + $bus(N2,g)}]
+set rowy(PN) [expr {$rowy(N2) + $bus(N2,vn)}]
+set rowy(PP) [expr {$rowy(P2) + $bus(P2,vp)}]
+
+mos MPDG  sg13_lv_nmos 2 0.13 1 20.1 PG    ;# over 10x with g at 0.22 V
+mos MPDVN sg13_lv_nmos 2 0.13 1 18.1 PN    ;# over 14x with vn at 0.57 V
+mos MPDVP sg13_lv_pmos 4 0.13 1 17.6 PP    ;# over 12x with vp at 0.67 V
+
+# Gate straps, drains onto the buses
+foreach name {MPDG MPDVN MPDVP} {
+    strap $name $name
+    lassign $device($name) cx cy
+    set x [contact_x $name 0]
+    via1 $x $cy
+    hbus $cy [expr {$x - 0.21}] 22.1
+}
+
+# Sources to the tie rows
+# Each source strip is widened to the right past the gate straps, so that
+# its run to the tie row clears them.
+foreach {name y} [list MPDG [lindex $ties end] MPDVN [lindex $ties end] MPDVP $ntap_low] {
+    lassign $device($name) cx cy w
+    set x [contact_x $name 1]
+    rect m1 [expr {$x - 0.13}] [expr {$cy - $w / 2.0 + 0.07}] [expr {$x + 0.65}] [expr {$cy + $w / 2.0 - 0.07}]
+    rect m1 [expr {$x + 0.25}] [expr {min($cy, $y)}] [expr {$x + 0.65}] [expr {max($cy, $y)}]
+}
+
+# Gates out to the left edge, sleep from the lower pads, awake from the upper
+set sleep_y [strap_y MPDG -1]
+lassign $device(MPDG) x
+rect m1 $left [expr {$sleep_y - 0.15}] [expr {$x + 0.13}] [expr {$sleep_y + 0.15}]
+lassign $device(MPDVN) x
+rect m1 [expr {$x - 0.13}] [expr {$sleep_y - 0.15}] [expr {$x + 0.13}] [expr {[strap_y MPDVN -1] + 0.15}]
+
+set awake_y [strap_y MPDVP 1]
+lassign $device(MPDVP) x
+rect m1 $left [expr {$awake_y - 0.15}] [expr {$x + 0.13}] [expr {$awake_y + 0.15}]
+
+# ---------------------------------------------------------------------------
 #  Ports
 # ---------------------------------------------------------------------------
 
@@ -697,6 +745,8 @@ foreach name {SW0 SW1 SW2 SW3} {
 pin vcp   7 m3 [expr {$trunkx(vcp) - 0.25}] [expr {$top - 1.0}] [expr {$trunkx(vcp) + 0.25}] $top
 pin vp    8 m3 [expr {$trunkx(vp) - 0.25}]  [expr {$top - 1.0}] [expr {$trunkx(vp) + 0.25}]  $top
 pin vn    9 m3 [expr {$trunkx(vn) - 0.25}]  [expr {$top - 1.0}] [expr {$trunkx(vn) + 0.25}]  $top
+pin awake 10 m1 $left [expr {$awake_y - 0.15}] [expr {$left + 1.0}] [expr {$awake_y + 0.15}]
+pin sleep 11 m1 $left [expr {$sleep_y - 0.15}] [expr {$left + 1.0}] [expr {$sleep_y + 0.15}]
 
 # ---------------------------------------------------------------------------
 #  Output

@@ -8,12 +8,14 @@
 // with R(code) counted in rppd units of Rs and I8 the current at code 8,
 // T0 and Vnom. The fitted figures enter as inputs, one set for the sinks and
 // one for the sources, because the two kinds of output differ in compliance
-// and so in supply slope.
+// and so in supply slope. While pd is high every output is 0.0. The wake
+// time after pd falls is not modelled, and the law holds again at once.
 
 module mudgm (
     input  real        vdd,        // V
     input  real        temp_c,     // C
     input  logic [3:0] trim,
+    input  logic       pd,         // high for power-down
     input  real        vnom,       // V, where i8 and s were taken
     input  real        i8_sink,    // A
     input  real        a_sink,
@@ -63,11 +65,14 @@ module mudgm (
     assign source = i8_source * $pow(r_ratio, -a_source) * $pow(t_ratio, b_source)
                   * (1.0 + s_source * (vdd - vnom));
 
-    assign isnk0 = sink;
-    assign isnk1 = sink;
-    assign isnk2 = sink;
-    assign isnk3 = sink;
-    assign isrc0 = source;
-    assign isrc1 = source;
+    // -----------------------------------------------------------------------
+    //  Power-down
+    // -----------------------------------------------------------------------
+    assign isnk0 = pd ? 0.0 : sink;
+    assign isnk1 = pd ? 0.0 : sink;
+    assign isnk2 = pd ? 0.0 : sink;
+    assign isnk3 = pd ? 0.0 : sink;
+    assign isrc0 = pd ? 0.0 : source;
+    assign isrc1 = pd ? 0.0 : source;
 
 endmodule

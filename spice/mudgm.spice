@@ -3,16 +3,16 @@
 * ---------------------------------------------------------------------------
 * Hand-written. The five leaves are netlisted from xschem/ by the Makefile.
 
-.subckt mudgm vdd vss trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+.subckt mudgm vdd vss pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
 * ---------------------------------------------------------------------------
 *  Blocks
 * ---------------------------------------------------------------------------
-xcore  vdd vss trim0 trim1 trim2 trim3 vcp vp vn                        mudgm_core
-xstart vdd vss vp vcp vn                                               mudgm_start
-xcas   vdd vss vn vcp                                                  mudgm_casbias
-xfilt  vdd vss vp vpf vnr vnf                                          mudgm_filter
-xbank  vdd vss vp vpf vnf vnr vcp isnk0 isnk1 isnk2 isnk3 isrc0 isrc1     mudgm_bank
+xcore  vdd vss trim0 trim1 trim2 trim3 vcp vp vn awake sleep                            mudgm_core
+xstart vdd vss vp vcp vn pd awake sleep                                                mudgm_start
+xcas   vdd vss vn vcp awake                                                            mudgm_casbias
+xfilt  vdd vss vp vpf vnr vnf awake sleep                                              mudgm_filter
+xbank  vdd vss vp vpf vnf vnr vcp isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 awake sleep          mudgm_bank
 
 * ---------------------------------------------------------------------------
 *  Estimated wire loads between blocks

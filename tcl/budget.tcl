@@ -13,7 +13,7 @@ set record  runs/budget.txt
 set runs {}
 foreach corner {tt slow fast} {
     lappend runs $corner [lindex [picked_code signoff/mudgm.toml $corner] 0] \
-        {budget_core budget_noise}
+        {budget_core budget_noise budget_pd}
 }
 lappend runs slow 8 {budget_core} fast 8 {budget_core}
 

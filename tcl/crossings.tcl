@@ -10,6 +10,14 @@ set record   runs/crossings.txt
 set corners  {slow_bcs fast_wcs fast_low slow_hot}
 set benches  {dc noise supply compliance startup kick filter loop psr}
 
+# The park switches' contest with the core is hardest slow and hot, so the
+# power-down benches run there as well, at the slow corner's code of the
+# limits file. Their supply current has no row at a crossing and is judged
+# against the hot leakage floor of row pd_supply_fast.
+set parked   {slow_hot 12}
+set powerdown {pd pd_ramp pd_brownout}
+set hot_floor_ua 15
+
 # Runs signoff sim and returns what it printed. It exits non-zero where a row
 # is missed, which is recorded, so only a run that printed no row stops here.
 proc sim {arguments} {
@@ -45,13 +53,45 @@ foreach corner $corners {
             lappend lines "  $line"
         }
     }
+
+    if {[dict exists $parked $corner]} {
+        set code [dict get $parked $corner]
+        lappend lines "  power-down benches at code $code"
+        set output [sim [list $config {*}$powerdown --corner $corner --at trim=$code]]
+        set supplies {}
+        foreach line [split $output \n] {
+            if {[regexp {^(pd|pd_brownout) .*idd_ua=([^,]+)} $line -> bench figure]} {
+                # One value, or the range of several as low..high
+                set idd [lindex [string map {.. " "} $figure] end]
+                if {![string is double -strict $idd]} {
+                    fail "unread supply current in: $line"
+                }
+                lappend lines "  $bench supply current with PD high: $figure uA"
+                lappend supplies $idd
+            } elseif {[string match "row *" $line]} {
+                lappend lines "  $line"
+            }
+        }
+        if {[llength $supplies] == 0} {
+            fail "no power-down supply current at $corner:\n$output"
+        }
+        foreach idd $supplies {
+            if {$idd > $hot_floor_ua} {
+                lappend lines "  supply current with PD high over $hot_floor_ua uA: $idd uA"
+            }
+        }
+    }
     lappend lines ""
 }
 
 write_record $record $lines
 
-# A missed binding row is recorded above and fails the target.
+# A missed binding row or a supply over the floor is recorded above and
+# fails the target.
 foreach line $lines {
+    if {[string match "  supply current with PD high over*" $line]} {
+        fail "[string trim $line] at a crossing; see $record"
+    }
     if {[regexp {^  row (\w+), (missed|not measured)} $line -> row]
             && $row ni {psr_1mhz gm_temperature}} {
         fail "row $row is not met at a crossing; see $record"

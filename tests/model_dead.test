@@ -8,8 +8,9 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build tests model_dead]
 
-# In place of the start-up, 1 ohm clamps hold vp at vdd and vn at vss, so
-# every output stays in the all-off state. The header stands in for the one
+# In place of the start-up, 1 ohm clamps hold vp at vdd and vn at vss, and
+# awake and sleep at their levels with PD low, so every output stays in the
+# all-off state. The header stands in for the one
 # of the tt corner.
 proc deadCase {} {
     global env root work
@@ -33,9 +34,11 @@ proc deadCase {} {
         puts $channel [read $netlist]
         close $netlist
     }
-    puts $channel ".subckt mudgm_start vdd vss vp vcp vn"
+    puts $channel ".subckt mudgm_start vdd vss vp vcp vn pd awake sleep"
     puts $channel "rclamp_p vp vdd 1"
     puts $channel "rclamp_n vn vss 1"
+    puts $channel "rawake awake vdd 1"
+    puts $channel "rsleep sleep vss 1"
     puts $channel ".ends"
     close $channel
 }

@@ -47,6 +47,8 @@ C {iopin.sym} 260 -950 0 0 {name=p11 lab=isnk2}
 C {iopin.sym} 260 -920 0 0 {name=p12 lab=isnk3}
 C {iopin.sym} 260 -890 0 0 {name=p13 lab=isrc0}
 C {iopin.sym} 260 -860 0 0 {name=p14 lab=isrc1}
+C {ipin.sym} 100 -980 0 0 {name=p15 lab=awake}
+C {ipin.sym} 100 -950 0 0 {name=p16 lab=sleep}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -760 0 0 {name=MPR l=1.5u w=164u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -790 0 1 {name=l1 lab=vdd}
@@ -153,3 +155,44 @@ C {lab_pin.sym} 2020 -670 0 1 {name=l61 lab=p1}
 C {lab_pin.sym} 1980 -640 0 0 {name=l62 lab=vcp}
 C {lab_pin.sym} 2020 -610 0 1 {name=l63 lab=isrc1}
 C {lab_pin.sym} 2020 -640 0 1 {name=l64 lab=vdd}
+
+T {Power-down pulls. A long lv NMOS at zero Vgs leaks about
+2 uA at fast, so no output relies on its mirror gate. n0 to
+n3 go to vdd and p0, p1 to vss, with vnrt and vcp at the
+opposite rail, so each cascode is reverse biased and mirror
+leakage flows to a rail instead of a pin} 2000 -1180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -1000 0 0 {name=MPDN0 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 -1030 0 1 {name=lmpdn0d lab=vdd}
+C {lab_pin.sym} 2020 -1000 0 0 {name=lmpdn0g lab=awake}
+C {lab_pin.sym} 2060 -970 0 1 {name=lmpdn0s lab=n0}
+C {lab_pin.sym} 2060 -1000 0 1 {name=lmpdn0b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -1000 0 0 {name=MPDN1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 -1030 0 1 {name=lmpdn1d lab=vdd}
+C {lab_pin.sym} 2220 -1000 0 0 {name=lmpdn1g lab=awake}
+C {lab_pin.sym} 2260 -970 0 1 {name=lmpdn1s lab=n1}
+C {lab_pin.sym} 2260 -1000 0 1 {name=lmpdn1b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -1000 0 0 {name=MPDN2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 -1030 0 1 {name=lmpdn2d lab=vdd}
+C {lab_pin.sym} 2420 -1000 0 0 {name=lmpdn2g lab=awake}
+C {lab_pin.sym} 2460 -970 0 1 {name=lmpdn2s lab=n2}
+C {lab_pin.sym} 2460 -1000 0 1 {name=lmpdn2b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -1000 0 0 {name=MPDN3 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -1030 0 1 {name=lmpdn3d lab=vdd}
+C {lab_pin.sym} 2620 -1000 0 0 {name=lmpdn3g lab=awake}
+C {lab_pin.sym} 2660 -970 0 1 {name=lmpdn3s lab=n3}
+C {lab_pin.sym} 2660 -1000 0 1 {name=lmpdn3b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -860 0 0 {name=MPDP0 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 -890 0 1 {name=lmpdp0d lab=p0}
+C {lab_pin.sym} 2020 -860 0 0 {name=lmpdp0g lab=sleep}
+C {lab_pin.sym} 2060 -830 0 1 {name=lmpdp0s lab=vss}
+C {lab_pin.sym} 2060 -860 0 1 {name=lmpdp0b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -860 0 0 {name=MPDP1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -890 0 1 {name=lmpdp1d lab=p1}
+C {lab_pin.sym} 2220 -860 0 0 {name=lmpdp1g lab=sleep}
+C {lab_pin.sym} 2260 -830 0 1 {name=lmpdp1s lab=vss}
+C {lab_pin.sym} 2260 -860 0 1 {name=lmpdp1b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -860 0 0 {name=MPDVNRT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 -890 0 1 {name=lmpdvnrtd lab=vnrt}
+C {lab_pin.sym} 2420 -860 0 0 {name=lmpdvnrtg lab=sleep}
+C {lab_pin.sym} 2460 -830 0 1 {name=lmpdvnrts lab=vss}
+C {lab_pin.sym} 2460 -860 0 1 {name=lmpdvnrtb lab=vss}

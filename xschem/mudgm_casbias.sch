@@ -20,6 +20,7 @@ C {iopin.sym} 260 -880 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 260 -850 0 0 {name=p2 lab=vss}
 C {ipin.sym} 100 -880 0 0 {name=p4 lab=vn}
 C {opin.sym} 260 -820 0 0 {name=p5 lab=vcp}
+C {ipin.sym} 100 -820 0 0 {name=p6 lab=awake}
 
 C {sg13g2_pr/rppd.sym} 420 -640 0 0 {name=RP1 w=0.5u l=19.5u model=rppd body=vdd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 520 -640 0 0 {name=RP2 w=0.5u l=19.5u model=rppd body=vdd spiceprefix=X b=0 m=1}
@@ -47,3 +48,10 @@ C {lab_pin.sym} 380 -280 0 0 {name=l12 lab=y}
 C {lab_pin.sym} 420 -250 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 420 -280 0 1 {name=l14 lab=vss}
 
+T {MPDVCP holds vcp at vdd in power-down, so every
+PMOS cascode is off with its source pulled low} 1000 -980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -860 0 0 {name=MPDVCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -890 0 1 {name=lmpdvcpd lab=vdd}
+C {lab_pin.sym} 1020 -860 0 0 {name=lmpdvcpg lab=awake}
+C {lab_pin.sym} 1060 -830 0 1 {name=lmpdvcps lab=vcp}
+C {lab_pin.sym} 1060 -860 0 1 {name=lmpdvcpb lab=vdd}

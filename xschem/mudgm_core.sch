@@ -36,6 +36,8 @@ C {ipin.sym} 100 -890 0 0 {name=p6 lab=trim3}
 C {ipin.sym} 100 -860 0 0 {name=p7 lab=vcp}
 C {opin.sym} 260 -920 0 0 {name=p8 lab=vp}
 C {opin.sym} 260 -890 0 0 {name=p9 lab=vn}
+C {ipin.sym} 100 -830 0 0 {name=p10 lab=awake}
+C {ipin.sym} 100 -800 0 0 {name=p11 lab=sleep}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -720 0 0 {name=MP1 l=1.5u w=164u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -750 0 1 {name=l1 lab=vdd}
@@ -145,3 +147,24 @@ C {lab_pin.sym} 2020 470 0 1 {name=l75 lab=r8h}
 C {lab_pin.sym} 1980 500 0 0 {name=l76 lab=trim3}
 C {lab_pin.sym} 2020 530 0 1 {name=l77 lab=r8l}
 C {lab_pin.sym} 2020 500 0 1 {name=l78 lab=vss}
+
+T {Power-down parks, minimum length. At ss, 1.08 V and 110 C
+the core carries 27.5 uA at code 12, and the loop holds
+itself on unless a park takes about a fifth of it. MPDVP
+takes 345 uA from vp at 0.67 V, MPDVN 421 uA from vn at
+0.57 V and MPDG 307 uA from g at 0.22 V, eleven times or more} 2200 -980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -800 0 0 {name=MPDVP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 -830 0 1 {name=lmpdvpd lab=vdd}
+C {lab_pin.sym} 2220 -800 0 0 {name=lmpdvpg lab=awake}
+C {lab_pin.sym} 2260 -770 0 1 {name=lmpdvps lab=vp}
+C {lab_pin.sym} 2260 -800 0 1 {name=lmpdvpb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -680 0 0 {name=MPDVN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -710 0 1 {name=lmpdvnd lab=vn}
+C {lab_pin.sym} 2220 -680 0 0 {name=lmpdvng lab=sleep}
+C {lab_pin.sym} 2260 -650 0 1 {name=lmpdvns lab=vss}
+C {lab_pin.sym} 2260 -680 0 1 {name=lmpdvnb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -560 0 0 {name=MPDG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -590 0 1 {name=lmpdgd lab=g}
+C {lab_pin.sym} 2220 -560 0 0 {name=lmpdgg lab=sleep}
+C {lab_pin.sym} 2260 -530 0 1 {name=lmpdgs lab=vss}
+C {lab_pin.sym} 2260 -560 0 1 {name=lmpdgb lab=vss}

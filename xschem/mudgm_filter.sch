@@ -25,6 +25,8 @@ C {ipin.sym} 100 -600 0 0 {name=p3 lab=vp}
 C {opin.sym} 260 -540 0 0 {name=p4 lab=vpf}
 C {ipin.sym} 100 -570 0 0 {name=p5 lab=vnr}
 C {opin.sym} 260 -510 0 0 {name=p6 lab=vnf}
+C {ipin.sym} 100 -540 0 0 {name=p7 lab=awake}
+C {ipin.sym} 100 -510 0 0 {name=p8 lab=sleep}
 
 C {sg13g2_pr/rhigh.sym} 400 -360 0 0 {name=RP w=0.5u l=70u model=rhigh body=vdd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -390 0 0 {name=l1 lab=vp}
@@ -57,3 +59,29 @@ C {lab_pin.sym} 920 -130 0 0 {name=l18 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1080 -160 0 0 {name=CN4 model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -190 0 0 {name=l19 lab=vnf}
 C {lab_pin.sym} 1080 -130 0 0 {name=l20 lab=vss}
+
+T {Filtered gates parked in power-down. Their leakage in
+normal operation crosses RP and RN, so each is held to
+30 uV at fast: MPDVPF 0.13 nA (a 0.15u/0.13u PMOS leaks
+0.87 nA), MPDVNF1 to MPDVNF3 in series 0.20 nA (one
+leaks 0.62 nA, and a longer NMOS leaks more)} 1600 -680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -500 0 0 {name=MPDVPF l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 -530 0 1 {name=lmpdvpfd lab=vdd}
+C {lab_pin.sym} 1620 -500 0 0 {name=lmpdvpfg lab=awake}
+C {lab_pin.sym} 1660 -470 0 1 {name=lmpdvpfs lab=vpf}
+C {lab_pin.sym} 1660 -500 0 1 {name=lmpdvpfb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -380 0 0 {name=MPDVNF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -410 0 1 {name=lmpdvnf1d lab=vnf}
+C {lab_pin.sym} 1620 -380 0 0 {name=lmpdvnf1g lab=sleep}
+C {lab_pin.sym} 1660 -350 0 1 {name=lmpdvnf1s lab=k1}
+C {lab_pin.sym} 1660 -380 0 1 {name=lmpdvnf1b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -280 0 0 {name=MPDVNF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -310 0 1 {name=lmpdvnf2d lab=k1}
+C {lab_pin.sym} 1620 -280 0 0 {name=lmpdvnf2g lab=sleep}
+C {lab_pin.sym} 1660 -250 0 1 {name=lmpdvnf2s lab=k2}
+C {lab_pin.sym} 1660 -280 0 1 {name=lmpdvnf2b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -180 0 0 {name=MPDVNF3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -210 0 1 {name=lmpdvnf3d lab=k2}
+C {lab_pin.sym} 1620 -180 0 0 {name=lmpdvnf3g lab=sleep}
+C {lab_pin.sym} 1660 -150 0 1 {name=lmpdvnf3s lab=vss}
+C {lab_pin.sym} 1660 -180 0 1 {name=lmpdvnf3b lab=vss}

@@ -1,0 +1,78 @@
+* mudgm power-down bench
+* ---------------------------------------------------------------------------
+*  pd.sp    outputs and supply with PD high, off and wake
+* ---------------------------------------------------------------------------
+.include ../spice/mudgm.spice
+.include fixture.spice
+
+.param vdd=1.2 trim=8 edge=10n
+
+* PD rises at 150 us and falls at 400 us, each through a linear edge
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 10
+vpd     pdlevel 0 pwl(0 0 150u 0 {150u + edge} {vdd} 400u {vdd} {400u + edge} 0)
+rpd     pdlevel pd 1k
+xtrim   trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
+xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+
+* Every pin at the middle of its compliance range, through its ammeter
+vsinks   sinks   0 0.6
+vsources sources 0 0.465
+vsink0   sinks isnk0   0
+vsink1   sinks isnk1   0
+vsink2   sinks isnk2   0
+vsink3   sinks isnk3   0
+vsource0 isrc0 sources 0
+vsource1 isrc1 sources 0
+
+* Backward Euler. With second-order gear, runs stopped on "timestep too
+* small" at node vdd while the PD input stage switched, at a time that
+* moved with any change to the netlist.
+.options method=gear maxord=1 reltol=1e-4
+.csparam edge={edge}
+
+.control
+save i(vsupply) i(vsink0) i(vsink1) i(vsink2) i(vsink3) i(vsource0) i(vsource1)
+tran 50n 700u 0 0.2u
+
+* Judged from the end of each PD edge
+let off_from = 150e-6 + edge + 20e-6
+let wake_at = 400e-6 + edge + 50e-6
+
+* Supply current, PD high, averaged over 40 us before PD falls
+meas tran supply_a avg i(vsupply) from=350u to=390u
+let idd_ua = -1e6 * supply_a
+print idd_ua
+
+foreach meter vsink0 vsink1 vsink2 vsink3 vsource0 vsource1
+  meas tran on_a find i($meter) at=149u
+  let magnitude = abs(i($meter))
+  meas tran off_a max magnitude from=$&off_from to=399u
+  meas tran high_a avg i($meter) from=350u to=390u
+  meas tran wake_a find i($meter) at=$&wake_at
+  meas tran final_a find i($meter) at=699u
+
+  * Output with PD high, its pin held at its compliance midpoint
+  let leak_na = 1e9 * abs(high_a)
+  print leak_na
+
+  * Off within 20 us of the PD rise, against the value before it
+  if on_a lt 16e-6
+    echo "off_pct = void (the output is below 16 uA before PD rises)"
+  else
+    let off_pct = 100 * off_a / on_a
+    print off_pct
+  end
+
+  * Wake 50 us after PD falls, against the value 300 us later
+  let wake_ua = 1e6 * wake_a
+  print wake_ua
+  if final_a lt 16e-6
+    echo "wake_pct = void (the output is below 16 uA at the end of the run)"
+  else
+    let wake_pct = 100 * abs(wake_a / final_a - 1)
+    print wake_pct
+  end
+end
+.endc
+.end

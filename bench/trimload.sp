@@ -1,0 +1,73 @@
+* mudgm trim loading bench
+* ---------------------------------------------------------------------------
+*  trimload.sp    trim code loaded while the generator runs
+* ---------------------------------------------------------------------------
+.include ../spice/mudgm.spice
+.include fixture.spice
+
+.param vdd=1.2 trim=8 from=0 to=8
+
+* Code from through the ramp and after, code to from 150 us, 1 ns edges
+.param step=150u
+.param from0={from - 2 * floor(from / 2)}          to0={to - 2 * floor(to / 2)}
+.param from1={floor(from / 2) - 2 * floor(from / 4)} to1={floor(to / 2) - 2 * floor(to / 4)}
+.param from2={floor(from / 4) - 2 * floor(from / 8)} to2={floor(to / 4) - 2 * floor(to / 8)}
+.param from3={floor(from / 8)}                     to3={floor(to / 8)}
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 10
+vbit0   bit0 0 pwl(0 {vdd * from0} {step} {vdd * from0} {step + 1n} {vdd * to0})
+vbit1   bit1 0 pwl(0 {vdd * from1} {step} {vdd * from1} {step + 1n} {vdd * to1})
+vbit2   bit2 0 pwl(0 {vdd * from2} {step} {vdd * from2} {step + 1n} {vdd * to2})
+vbit3   bit3 0 pwl(0 {vdd * from3} {step} {vdd * from3} {step + 1n} {vdd * to3})
+rbit0   bit0 trim0 1k
+rbit1   bit1 trim1 1k
+rbit2   bit2 trim2 1k
+rbit3   bit3 trim3 1k
+xpd     pd mudgm_pd_low
+xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+
+* Every pin at the middle of its compliance range, through its ammeter
+vsinks   sinks   0 0.6
+vsources sources 0 0.465
+vsink0   sinks isnk0   0
+vsink1   sinks isnk1   0
+vsink2   sinks isnk2   0
+vsink3   sinks isnk3   0
+vsource0 isrc0 sources 0
+vsource1 isrc1 sources 0
+
+* Backward Euler. With second-order gear, runs stopped on "timestep too
+* small" at node vdd while the PD input stage switched, at a time that
+* moved with any change to the netlist.
+.options method=gear maxord=1 reltol=1e-4
+
+.control
+save i(vsink0) i(vsink1) i(vsink2) i(vsink3) i(vsource0) i(vsource1)
+tran 50n 450u 0 0.2u
+
+foreach meter vsink0 vsink1 vsink2 vsink3 vsource0 vsource1
+  meas tran before_a find i($meter) at=149u
+  meas tran judged_a find i($meter) at=200u
+  meas tran final_a find i($meter) at=449u
+  meas tran lowest_a min i($meter) from=150u to=449u
+
+  * Within 1 % 50 us after the step, against the value 300 us after it
+  if final_a lt 10e-6
+    echo "settle_pct = void (the output is below 10 uA 300 us after the step)"
+  else
+    let settle_pct = 100 * abs(judged_a / final_a - 1)
+    print settle_pct
+  end
+
+  * Lowest current during the step against the lower settled current
+  let lowest_ua = 1e6 * lowest_a
+  print lowest_ua
+  let lower_a = before_a
+  if final_a lt before_a
+    let lower_a = final_a
+  end
+  let dip_ratio = lowest_a / lower_a
+  print dip_ratio
+end
+.endc
+.end

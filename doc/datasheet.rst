@@ -50,6 +50,10 @@ The pins are listed below, all referred to VSS.
    * - VSS
      - supply
      - ground and substrate
+   * - PD
+     - input
+     - power-down, CMOS levels on VDD, high turns every output and branch
+       off (Section 5)
    * - TRIM[3:0]
      - input
      - static trim code, CMOS levels on VDD, code 8 is mid range
@@ -240,7 +244,7 @@ from the same run.
 
 ``make crossings`` (runs/crossings.txt) repeats every bench at ss with bcs
 resistors at 0 C and at ff with wcs, ff with bcs and ss with wcs at 110 C,
-all at 1.08 V and each trimmed at 27 C first (8 min 27 s, core extracted
+all at 1.08 V and each trimmed at 27 C first (11 min 5 s, core extracted
 with wire resistance). Every binding row is met there, and so is the
 stretch row psr_1mhz (at most 1.78 uA/V, at ss/bcs). ``make mismatch`` (runs/mismatch.txt, schematic) runs 300 samples
 at each corner and gives sigmas of at most 0.61 % between sinks, 0.43 %
@@ -295,7 +299,173 @@ and the crossings of runs/crossings.txt, so at least four codes remain at
 either end. With a step under 3 %, the trimmed current lies within 1.5 % of
 20 uA before mismatch.
 
-5. Application
+A fuse register holds the trim pins at 0 through reset and loads the code
+once the supply is up. bench/trimload.sp steps the code while the generator
+runs, from 0 to 8, 0 to 15 and 15 to 0 through 1 ns edges and the pins'
+1 kohm, and rows of the project's own judge each output 50 us after the
+step and its lowest current during it. @@TRIMLOAD@@
+
+5. Power-down
+=============
+
+PD high turns every bias current off, for a chip's IDDQ test and its idle
+states. PD is a static CMOS input on VDD. It drives a long-channel inverter
+(0.3u/4u), so that PD held near mid-supply or driven from another rail draws
+little, and two short inverters then give sleep (high in power-down) for
+the NMOS parks and awake for the PMOS parks. The trim pins keep their
+meaning in both states.
+
+In power-down the core's gates are parked, the start-up's kick and its
+sense pull-down are held off, and every output cascode is reverse biased,
+so that the leakage of the long output mirrors flows to a rail instead of
+a pin. The park devices are listed below, each in the leaf where its node
+lives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 22 12 40
+
+   * - Node
+     - Held at
+     - Device
+     - Leaf
+     - Size and reason
+   * - vp
+     - VDD
+     - MPDVP, 4u/0.13u
+     - core
+     - takes 345 uA at ss, 1.08 V and 110 C, 12 times the core current
+   * - vn, g
+     - VSS
+     - MPDVN, MPDG, 2u/0.13u
+     - core
+     - take 421 and 307 uA there, 15 and 11 times the core current
+   * - sense
+     - VDD
+     - MPDS, 0.3u/0.5u
+     - start-up
+     - keeps the kick off; the pull-down chain's gates take awake
+   * - vcp
+     - VDD
+     - MPDVCP, 0.5u/0.13u
+     - cascode bias
+     - turns every PMOS cascode off
+   * - vpf
+     - VDD
+     - MPDVPF, 0.15u/1u
+     - filter
+     - leaks 0.13 nA at fast, 18 uV across RP
+   * - vnf
+     - VSS
+     - MPDVNF1 to MPDVNF3, three 0.15u/0.13u in series
+     - filter
+     - leak 0.20 nA at fast, 21 uV across RN
+   * - p0, p1
+     - VSS
+     - MPDP0, MPDP1, 0.15u/10u
+     - bank
+     - source cascodes reverse biased with vcp at VDD
+   * - n0 to n3
+     - VDD
+     - MPDN0 to MPDN3, 0.3u/2u
+     - bank
+     - sink cascodes reverse biased with vnrt at VSS
+   * - vnrt
+     - VSS
+     - MPDVNRT, 0.15u/0.13u
+     - bank
+     - sink cascode gates
+
+The parks on vp, vn and g are minimum-length switches, because the beta
+multiplier holds itself on unless a park takes about a fifth of its
+current, and a minimum-length lv NMOS leaks least. The filtered gates'
+parks leak through the rhigh in normal operation, so each is held to
+30 uV at fast. A 0.15u/0.13u PMOS leaks 0.87 nA there and a single
+0.15u/0.13u NMOS 0.62 nA (device bench at ff, 1.32 V, 110 C), while a
+longer PMOS leaks less and a longer NMOS more.
+
+The rows below are the project's own, in signoff/mudgm.toml, at tt, slow
+and fast, each with PD switched through a 10 ns edge and through a 10 us
+linear edge. Every pin is held at the middle of its compliance range (0.6 V
+for a sink, 0.465 V for a source), and the supply current is the average
+of a transient over 40 us with PD high. Each figure is the worst over every
+output, corner and edge, from @@RUN@@.
+
+@@PDTABLE@@
+
+When PD falls, the parked state is the zero-current state of a supply
+ramp, so the start-up brings the generator up as after a ramp. The plot
+doc/plot_wake.png (``make plots``, slow) shows sink 0 and source 0 through
+PD high from 100 to 200 us. The outputs are within 1 % of their final
+values 31.0 us after PD falls.
+
+The supply current with PD high is budgeted device by device below, from
+``make budget`` (runs/budget.txt, bench/budget_pd.sp, schematic). Each leaf
+takes its supply through its own ammeter, and the device figures are the
+channel currents of the devices that reach VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 14 14 14
+
+   * - Leaf
+     - Devices reaching VDD
+     - tt, code 8
+     - slow, code 11
+     - fast, code 4
+   * - bank
+     - MPDN0 to MPDN3, each carrying its sink mirror's leakage
+     - 0.205 uA
+     - 0.0170 uA
+     - 7.84 uA
+   * - bank
+     - MPO0, MPO1 and MPR, gates at VDD
+     - 0.0004 uA
+     - 0.00001 uA
+     - 0.077 uA
+   * - core
+     - MPDVP, carrying the leakage of MNC2 and MN2 from vp
+     - 0.034 uA
+     - 0.0022 uA
+     - 1.58 uA
+   * - cascode bias
+     - MPDVCP, carrying the leakage from vcp
+     - 0.0023 uA
+     - 0.0002 uA
+     - 0.124 uA
+   * - start-up
+     - input stage, inverters and MPDS
+     - 0.0034 uA
+     - 0.0004 uA
+     - 0.057 uA
+   * - filter
+     - MPDVPF
+     - 0.0003 uA
+     - 0.00005 uA
+     - 0.004 uA
+   * - total
+     - every leaf
+     - 0.246 uA
+     - 0.0198 uA
+     - 9.73 uA
+
+At fast the floor is the leakage of the long lv NMOS at zero gate-source
+voltage. Each sink mirror (96u/4u) passes 1.96 uA from its pull-up, and the
+core's NMOS side 1.56 uA from the parked vp. The fast limit is therefore
+15 uA, against 1 uA at tt and slow. Left without the pull-ups, each sink
+would pass its mirror's leakage from its pin instead.
+
+The park contest is hardest slow and hot, which no CI corner holds, so
+``make crossings`` also runs the power-down, ramp and brown-out benches at
+ss with wcs passives, 1.08 V and 110 C at code 12 (runs/crossings.txt).
+There the supply current with PD high is 1.82 uA after PD rises and after
+a brown-out to 0.5 V, which tcl/crossings.tcl holds to the hot floor of
+15 uA because the 1 uA limit of tt and slow does not hold at 110 C. Each
+output with PD high is at most 2.36 nA, and every output wakes within
+0.0006 % after PD falls, after a 1 us ramp with PD high and after the
+brown-out.
+
+6. Application
 ==============
 
 Each sink pin connects to the diode-connected PMOS input of a consumer whose
@@ -307,10 +477,11 @@ source (doc/plot_compliance.png). An unused output may be tied to its own
 rail, VDD for a sink and VSS for a source, where both still carry their
 current.
 
-The trim pins are static and must be tied or driven to full CMOS levels on
-VDD before the generator is used. The generator draws at most 64.4 uA of its
-own at typical, besides the 120 uA that it delivers. No reference voltage,
-clock or enable is needed. The start-up brings the outputs within 1 % of
+The trim pins and PD must be tied or driven to full CMOS levels on VDD,
+and PD is tied to VSS where power-down is not used. The trim code may be
+loaded while the generator runs (Section 4). The generator draws at most
+@@IDD@@ uA of its own at typical, besides the 120 uA that it delivers. No
+reference voltage or clock is needed. The start-up brings the outputs within 1 % of
 their final values within 50 us after a supply ramp of 1 us, 100 us or
 10 ms.
 
@@ -325,7 +496,7 @@ biased from a sink or source stays within 3.8 % of its 27 C value from 0 to
 110 C. The gate filters (time constant at most 4.4 us, a pole near 36 kHz)
 remove most of the core's noise above 100 kHz (doc/plot_noise.png).
 
-6. Layout
+7. Layout
 =========
 
 The core, start-up and cascode bias are drawn, each by one Magic Tcl script
@@ -349,15 +520,15 @@ capacitance the sum of the capacitors in the cell's extraction.
      - Picture
    * - mudgm_core
      - 8,422 um2
-     - 809 fF (rc)
+     - 817 fF (rc)
      - doc/mudgm_core.png
    * - mudgm_start
      - 339 um2
-     - 29 fF
+     - 46 fF
      - doc/mudgm_start.png
    * - mudgm_casbias
      - 699 um2
-     - 45 fF
+     - 46 fF
      - doc/mudgm_casbias.png
 
 The core (76.2 um by 111.1 um) is drawn from the bottom up as the trim
@@ -387,6 +558,13 @@ cascodes, and the PMOS cascodes and mirror in one n-well.
   band, and the right tap through a Via2 array (36 cuts) onto a Metal3
   plate over the switch, which meets its lower band through a second Via2
   array.
+* The power-down parks sit in free corners and leave the outline as it
+  was: MPDVN and MPDG left of the NMOS cascode row on short Metal2 runs
+  from the vn and g buses, MPDVP in the n-well's left margin on the vp
+  bus, with awake and sleep at the cell's left edge. In the start-up the
+  input stage and the three inverters fill the free strip above MSPC and
+  the lower right corner, and in the cascode bias MPDVCP sits above MPB
+  in its own guard ring.
 
 The resistance of each trim switch path and of each end of Rs is read from
 Magic's resistance extraction by ``make paths`` (tcl/paths.tcl over the
@@ -468,7 +646,7 @@ add 0.25 ohm and its Metal2 column about four squares (0.35 ohm) above the
 switch's 7 um band. With these paths the trim bench picks code 8 at tt, as
 on the schematic (Section 4).
 
-7. Model
+8. Model
 ========
 
 model/mudgm.sv is a real-number SystemVerilog model of the six output
@@ -479,8 +657,12 @@ currents against supply, temperature and trim code. Each output follows
 where R(code) is the unit count of Rs (56 minus the code), R8 is 48 units,
 T0 is 300.15 K and I8 the current at code 8, 27 C and Vnom. The sinks and
 the sources each take their own I8, a, b and s, as real inputs of the
-module. It runs unchanged in Icarus Verilog (``iverilog -g2012``) and in
-Verilator (``verilator --binary``).
+module. Every output is 0.0 while the input pd is high, and the law holds
+again at once when it falls, because the wake time is not modelled. It
+runs unchanged in Icarus Verilog (``iverilog -g2012``) and in Verilator
+(``verilator --binary``). Its testbench takes every point into power-down
+and back, and stops unless each output reads exactly 0.0 and then its value
+again.
 
 The model bench (bench/model.tcl) takes the figures at each corner's process
 and supply from transistor runs at codes 0, 8 and 15 at 27 C, code 8 at 0
@@ -546,7 +728,7 @@ with temperature, which the law leaves out. Curves that CI does not run, such
 as the current over temperature at every code, can be drawn from the model
 with these figures and are then labelled as model results.
 
-8. Typical curves
+9. Typical curves
 =================
 
 Each plot below is made by ``make plots`` (tcl/plots.tcl) from transistor
@@ -573,9 +755,11 @@ bank schematic. Each names the corner and the command that made it.
        slow
    * - doc/plot_startup.png
      - VDD, sink 0 and source 0 at slow for the 1 us and 100 us ramps
+   * - doc/plot_wake.png
+     - PD, sink 0 and source 0 at slow through power-down and wake
 
-9. Open items
-=============
+10. Open items
+==============
 
 The items below stay open in signoff/pending with their reasons.
 
@@ -598,9 +782,6 @@ The items below stay open in signoff/pending with their reasons.
        drawn before the redraw picked through its resistive taps. Row
        function at slow is met at both codes (17.65 uA at 11 and 18.18 uA
        at 12, ``signoff sim dc --corner slow --at trim=N``).
-   * - power_down, trim_loading
-     - The power-down pin and the trim code stepped while running are not
-       built yet (architecture Section 8; review R5-4, R5-5 and R5-9).
    * - cell_mudgm_filter, cell_mudgm_bank, cell_mudgm_top
      - The filter, the bank and the top level are not drawn yet; their
        locked limits files are in no configuration until they are (review

@@ -308,3 +308,36 @@ same figures (20.0936 uA at tt, settle 0 %, no re-arm). The bench now holds
 a 1 us maximum step; ``signoff sim signoff/mudgm.toml ramp --corner tt``
 then takes 2 min 34 s and gives 20.094 to 20.108 uA, settle under
 0.0001 % and no re-arm (rc-extracted core).
+
+23. Operating point lost with the long PD input stage on awake
+===============================================================
+
+The first power-down input was two inverters: the long input stage
+(0.3u/4u) drove awake, which gates every PMOS park, and a 0.3u/0.5u
+inverter drove sleep. With PD low, the DC sweep of the compliance bench
+at slow (schematic, no transient fallback) lost dynamic gmin stepping,
+true gmin stepping and source stepping, and its transient fallback left
+the filter nodes unsettled, so both compliance rows gave no value in the
+cascode bias's own configuration. With awake and sleep driven by ideal
+sources the same deck converged by dynamic gmin stepping. gmin pulls the
+weakly driven awake towards VSS, which turns the PMOS parks on and holds
+the generator in its parked state along the gmin path. A third inverter,
+MPDAP (1u/0.13u) and MPDAN (0.5u/0.13u), now drives awake from sleep, and
+the long stage drives only the internal net active. The compliance deck at
+tt, slow and fast and the dc deck at every corner then converge by dynamic
+gmin stepping (schematic).
+
+24. "Timestep too small" while the PD input stage switched
+==========================================================
+
+The power-down benches stopped on "timestep too small", trouble with node
+vdd, while PD crossed the input stage's threshold, mostly with the 10 us
+PD edge and at a time that moved with any change to the netlist. Each of
+these changes made some failing runs pass and others fail (schematic, ss
+and tt): a 100 pF decoupling capacitor on vdd, a 0.1 us maximum step,
+reltol of 1e-5, itl4 of 100, a Schmitt-trigger input stage and a longer
+second inverter. Second-order gear was the common factor: backward Euler
+(maxord=1) passes all 29 power-down, ramp, brown-out and trim-loading runs
+at tt, slow, fast and slow_hot on the schematic, and the power-down bench
+at tt with the core, start-up and cascode bias extracted. The four benches
+now run backward Euler with a 0.2 us maximum step and no added capacitor.

@@ -233,9 +233,9 @@ The table below holds one row for each finding.
        against 0.15 V at code 12 and falls into triode at code 15, with no
        row missed.
      - ss/wcs at 110 C and 1.08 V is now the slow_hot crossing of
-       ``make crossings`` (runs/crossings.txt). It trims to code 12 at
-       27 C, and every binding row is met there at 110 C (27.43 to
-       27.56 uA, sink compliance 0.45 %, supply 0.90 %).
+       ``make crossings`` (runs/crossings.txt). On the redrawn core it
+       trims to code 11 at 27 C, and every binding row is met there at
+       110 C (26.81 to 26.94 uA, sink compliance 0.45 %, supply 0.91 %).
    * - R5-1
      - Each Rs tap reached its switch through one Via1 and one Via2 cut and
        long Metal2 and Metal3 runs, about 30 ohm a tap against 52 ohm for
@@ -252,7 +252,7 @@ The table below holds one row for each finding.
      - ``make paths`` (runs/paths.txt, rc extraction): tap paths 1.213 to
        1.580 ohm and the ends of Rs 1.907 and 1.999 ohm, each holding the
        rppd heads' own contacts (1.07 ohm a head), so the wiring adds at
-       most 1.04 ohm; the datasheet's Section 6 gives every path. Trim
+       most 1.04 ohm; the datasheet's Section 7 gives every path. Trim
        bench on the redrawn core (``signoff run``): TRIMFIGURES
    * - R5-2
      - MP1 and MP2 ran a b b a a b b a in one diffusion, so only MP1 owned
@@ -282,18 +282,24 @@ The table below holds one row for each finding.
      - At fast with PD high, parked gates leave each output stack at zero
        gate-source voltage; a sink passes 810 nA from its pin.
      - serious
-     - Planned (architecture Section 8): every output cascode reverse
-       biased in power-down.
-     - Not built yet; belongs to the power-down mode and stands in
-       signoff/pending (power_down, review_R5_4).
+     - In power-down vcp is held at VDD (MPDVCP), p0 and p1 are pulled to
+       VSS (MPDP0, MPDP1, 0.15u/10u), vnrt is held at VSS (MPDVNRT) and n0
+       to n3 are pulled to VDD (MPDN0 to MPDN3, 0.3u/2u), so every output
+       cascode is reverse biased; vpf and vnf are parked in the filter.
+     - Row pd_output of signoff/mudgm.toml at tt, slow and fast, both PD
+       edges, pins at their compliance midpoints: @@R54@@
    * - R5-5
      - Weak park switches may leave the beta multiplier at a reduced current
        at ss, 1.08 V and 110 C.
      - serious
-     - Planned: minimum-length parks on vp, vn and g taking five times the
-       core current there, and the PD crossings in ``make crossings``.
-     - Not built yet; belongs to the power-down mode and stands in
-       signoff/pending (power_down, review_R5_5).
+     - Minimum-length parks in the core: MPDVP (4u/0.13u) takes 345 uA
+       from vp, MPDVN and MPDG (2u/0.13u) 421 uA from vn and 307 uA from g
+       at ss, 1.08 V and 110 C (device bench), 11 times or more the core's
+       27.5 uA at code 12. The start-up's kick and sense pull-down are
+       held off. ``make crossings`` runs the power-down, 1 us ramp and
+       brown-out benches at slow_hot with code 12.
+     - Rows pd_off, pd_wake, pd_ramp_wake and pd_brownout_wake at every
+       corner, and the slow_hot crossing (runs/crossings.txt): @@R55@@
    * - R5-6
      - The bank does not fit its 9,000 um2 budget beside its MIMs.
      - minor
@@ -321,7 +327,8 @@ The table below holds one row for each finding.
      - A 1 uA power-down supply current is out of reach at fast, where the
        lv NMOS leakage sets a floor of about 10 uA.
      - serious
-     - Planned: power-down supply rows of 1 uA at tt and slow and 15 uA at
-       fast, with a device-by-device budget.
-     - Not built yet; belongs to the power-down mode and stands in
-       signoff/pending (power_down, review_R5_9).
+     - Rows pd_supply (at most 1 uA, tt and slow) and pd_supply_fast (at
+       most 15 uA, fast), taken from a transient, and the same for the
+       supply after a brown-out; the datasheet's Section 5 budgets the
+       supply current device by device at each corner.
+     - @@R59@@

@@ -14,8 +14,9 @@ the blocks. Core, noise and temperature figures come from ``make budget``
 (runs/crossings.txt), with the core, start-up and cascode bias extracted and
 the filter and bank schematic. Slow is ss with wcs passives at 0 C and fast
 is ff with bcs passives at 110 C. In ``make budget`` slow and fast run at the
-codes that the trim bench picks at 27 C (12 and 4) unless code 8 is stated,
-and the locked corners of ``signoff run`` hold 12 and 4.
+codes that the trim bench picks at 27 C on the core extracted with wire
+resistance (11 and 4) unless code 8 is stated, and the locked corners of
+``signoff run`` hold 12 and 4.
 
 1. Core operating point
 =======================
@@ -29,12 +30,12 @@ either side of the corner's code.
 ========  ======  ==========  ========  ========  ======
 Corner    Code    gm1/Id      Rs        gm1 Rs    a
 ========  ======  ==========  ========  ========  ======
-tt        8       22.1 /V     2492 Ohm  1.094     1.210
-slow      12      24.6 /V     2463 Ohm  1.092     1.211
-fast      4       15.9 /V     2474 Ohm  1.067     1.228
+tt        8       22.1 /V     2493 Ohm  1.094     1.210
+slow      11      24.7 /V     2521 Ohm  1.094     1.207
+fast      4       15.9 /V     2478 Ohm  1.066     1.229
 ========  ======  ==========  ========  ========  ======
 
-gm1 Rs stays within 2.5 % over the corners, so gm1 follows 1/Rs. The
+gm1 Rs stays within 2.7 % over the corners, so gm1 follows 1/Rs. The
 exponent a of 1.2 sets the trim steps of section 3. MN1 runs at gm/Id of 22
 at typical and 16 at fast, the weak end of moderate inversion.
 
@@ -48,18 +49,18 @@ inversion law, about 52 % from 0 to 110 C at a fixed code.
 ==============  ======  ========  ========  =========
 Process, R, C   Code    0 C       27 C      110 C
 ==============  ======  ========  ========  =========
-tt, typ         8       17.79 uA  19.88 uA  27.10 uA
+tt, typ         8       17.79 uA  19.87 uA  27.09 uA
 ss, wcs         8       16.22 uA  18.12 uA  24.64 uA
-ss, wcs         12      17.97 uA  20.10 uA  27.42 uA
-ff, bcs         8       19.50 uA  21.80 uA  30.07 uA
-ff, bcs         4       17.73 uA  19.80 uA  27.29 uA
+ss, wcs         11      17.47 uA  19.53 uA  26.61 uA
+ff, bcs         8       19.49 uA  21.78 uA  30.00 uA
+ff, bcs         4       17.71 uA  19.77 uA  27.20 uA
 ==============  ======  ========  ========  =========
 
-At code 8 the fast corner gives 30.07 uA against the 30 uA top of the
-function row, and the trimmed code brings it to 27.29 uA. The code-8 spread
-at 27 C is -8.9 % to +9.7 % over these corners. The crossings ss with bcs,
-ff with wcs, ff with bcs and ss with wcs at 1.08 V trim to codes 5, 12, 5
-and 12.
+At code 8 the fast corner gives 30.00 uA against the 30 uA top of the
+function row, and the trimmed code brings it to 27.20 uA. The code-8 spread
+at 27 C is -8.8 % to +9.6 % over these corners. The crossings ss with bcs,
+ff with wcs, ff with bcs and ss with wcs at 1.08 V trim to codes 4, 11, 4
+and 11.
 
 3. Accuracy after trim
 ======================
@@ -115,18 +116,18 @@ prints for them are not rms values.
 =======================  ========  ===========  =============
 Block                    Budget    Sink         Source
 =======================  ========  ===========  =============
-Output mirror, cascode   10 nA     7.23 nA      10.66 nA
-Filter resistor          9 nA      5.75 nA      7.75 nA
+Output mirror, cascode   10 nA     7.22 nA      10.65 nA
+Filter resistor          9 nA      5.74 nA      7.74 nA
 Core and sink reference  14 nA     4.83 nA      4.29 nA
-Cascode bias             3 nA      0.02 nA      0.42 nA
+Cascode bias             3 nA      0.03 nA      0.42 nA
 Start-up                 none      0.04 nA      0.03 nA
 Consumer and bench       none      0.10 nA      0.05 nA
-Total                    19.9 nA   10.43 nA     13.87 nA
+Total                    19.9 nA   10.42 nA     13.85 nA
 =======================  ========  ===========  =============
 
-The core and sink reference line is 4.32 nA from the core and 2.15 nA from
+The core and sink reference line is 4.33 nA from the core and 2.15 nA from
 the reference branch on the sinks. The cascode bias line holds the vcp
 decoupling capacitors of the bank as well. The sinks' cascodes take their
 gate from the reference stack, so the cascode bias no longer reaches them.
-``signoff run`` finds at most 13.87 nA over the three corners, on the
+``signoff run`` finds at most @@NOISE@@ nA over the three corners, on the
 sources at fast.

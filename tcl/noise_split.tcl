@@ -15,8 +15,8 @@ namespace eval mudgm::noise {
         startup   {^xtb\.xdut\.xstart\.}
         cascode   {^xtb\.xdut\.(xcas|xbank\.xcpc[0-9]*)\.}
         filter    {^xtb\.xdut\.xfilt\.}
-        reference {^xtb\.xdut\.xbank\.(xm(pr|prc|nr|nrc|nrd)|xrsh)\.}
-        output    {^xtb\.xdut\.xbank\.xm(o|oc|po|poc)[0-9]+\.}
+        reference {^xtb\.xdut\.xbank\.(xm(pr|prc|nr|nrc|nrd|pdvnrt)|xrsh)\.}
+        output    {^xtb\.xdut\.xbank\.xm(o|oc|po|poc|pdn|pdp)[0-9]+\.}
         bench     {^xtb\.(?!xdut\.)}
     }
 

@@ -11,7 +11,7 @@ cd [file dirname $here]
 
 set config  bench/plots.toml
 set drawn   {mudgm_core mudgm_start mudgm_casbias}
-set origin  "Transistor simulation, core, start-up and cascode bias drawn and extracted (C), filter and bank schematic"
+set origin  "Transistor simulation, core extracted (R and C), start-up and cascode bias extracted (C), filter and bank schematic"
 set palette {#1f5fa8 #c0392b #2e8b57 #8e44ad #d35400}
 
 # ---------------------------------------------------------------------------
@@ -367,6 +367,50 @@ foreach rise {1 100} {
 }
 append script "unset multiplot\n"
 draw plot_startup startup $script
+
+# ---------------------------------------------------------------------------
+#  Power-down and wake, slow
+# ---------------------------------------------------------------------------
+
+set run [sim plot_wake slow]
+set folder [run_folder plot_wake slow]
+set path $folder/wake.dat
+set rows [read_data $path {time pd_v sink_a source_a}]
+if {abs([lindex $rows end 0] - 400e-6) > 1e-9} {
+    fail "$path does not end at 400 us"
+}
+
+# Wake ends when sink 0 and source 0 last leave 1 % of their final values,
+# counted from the PD fall at 200 us
+set woken 0.0
+foreach column {2 3} {
+    set final [lindex $rows end $column]
+    if {$final < 16e-6} {
+        fail "$path ends with [format %.2f [expr {1e6 * $final}]] uA"
+    }
+    foreach row $rows {
+        if {[lindex $row 0] > 200e-6 && abs([lindex $row $column] / $final - 1) > 0.01} {
+            set woken [expr {max($woken, [lindex $row 0] - 200e-6)}]
+        }
+    }
+}
+
+set script [preamble wake "Power-down and wake, slow ([conditions $folder])" $run]
+append script [datablock wake [scaled $rows {1e6 1 1e6 1e6}]]
+append script [join [list \
+    "set xrange \[0:400\]" \
+    "set yrange \[0:*\]" \
+    "set y2range \[0:1.25\]" \
+    "set y2tics 0.25" \
+    "set xlabel \"Time (us), PD high from 100 to 200 us, within 1 % [format %.1f [expr {1e6 * $woken}]] us after PD falls\"" \
+    "set ylabel \"Current (uA)\"" \
+    "set y2label \"PD (V)\"" \
+    "set key center right font \",8\"" \
+    "plot \$wake using 1:3 with lines lw 2 lc rgb \"[lindex $palette 0]\" title \"sink 0\",\
+        \$wake using 1:4 with lines lw 2 lc rgb \"[lindex $palette 1]\" title \"source 0\",\
+        \$wake using 1:2 axes x1y2 with lines lw 1 dt 2 lc rgb \"#404040\" title \"PD\"" \
+    ""] \n]
+draw plot_wake wake $script
 
 # ---------------------------------------------------------------------------
 #  Trim codes at 27 C, tt, slow and fast

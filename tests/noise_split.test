@@ -127,6 +127,16 @@ test block-each {one generator of every block} -body {
     } {mudgm::noise::block_of $name}
 } -result {core startup cascode filter reference reference output output bench bench bench}
 
+test block-park {power-down devices of the bank in the blocks that they serve} -body {
+    lmap name {
+        n.xtb.xdut.xbank.xmpdn2.nsg13_lv_pmos_flicker
+        n.xtb.xdut.xbank.xmpdp1.nsg13_lv_nmos_idid
+        n.xtb.xdut.xbank.xmpdvnrt.nsg13_lv_nmos_idid
+        n.xtb.xdut.xcore.xmpdvp.nsg13_lv_pmos_idid
+        n.xtb.xdut.xfilt.xmpdvnf2.nsg13_lv_nmos_idid
+    } {mudgm::noise::block_of $name}
+} -result {output output reference core filter}
+
 test block-unknown-dut {a generator inside the generator but in no block} -body {
     mudgm::noise::block_of n.xtb.xdut.xbank.xmspare.nsg13_lv_nmos_idid
 } -returnCodes error -match glob -result {*xmspare* belongs to no block*}

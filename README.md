@@ -46,6 +46,7 @@ The generator has the following pins, all referred to VSS.
 |-----------|-----------|-----------------------------------------------------|
 | VDD       | supply    | 1.08 to 1.32 V analog rail                          |
 | VSS       | supply    | ground and substrate                                |
+| PD        | input     | power-down, CMOS levels on VDD, high turns every output and branch off |
 | TRIM[3:0] | input     | static trim code, CMOS levels on VDD, code 8 is mid |
 | ISNK[3:0] | output    | 20 uA sinks, current flows into the pin             |
 | ISRC[1:0] | output    | 20 uA sources, current flows out of the pin         |
@@ -113,7 +114,7 @@ together in signoff/mudgm.toml.
 `make crossings` repeats every bench at ss with bcs resistors (0 C), ff
 with wcs resistors (110 C), ff with bcs resistors (110 C) and ss with wcs
 resistors (110 C), all at 1.08 V and each trimmed first, and records the
-result in runs/crossings.txt (8 min 27 s). Every binding row is met there,
+result in runs/crossings.txt (11 min 5 s). Every binding row is met there,
 and so is the stretch row psr_1mhz (at most 1.78 uA/V, at ss/bcs).
 `make mismatch` runs 300 samples at each corner on the schematic and
 records the mean and sigma of each pair in runs/mismatch.txt. The sinks run

@@ -95,61 +95,61 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - function_tt
      - each output, code 8, tt
      - 19.2 to 20.8 uA
-     - 19.88
+     - 20.11
      - tt
      - drawn
    * - function
      - each output, at the corner
      - 16 to 30 uA
-     - 17.47
+     - 18.18
      - slow
      - drawn
    * - noise
      - each output, .noise, 10 kHz to 10 MHz
      - at most 25 nA rms
-     - 13.87
+     - 13.92
      - fast
      - drawn
    * - trim
      - each output after the trim search, 27 C
      - 19.2 to 20.8 uA
-     - 19.74
-     - fast
+     - 19.72
+     - slow
      - drawn
    * - supply
      - change over 1.08 to 1.32 V, each output
      - at most 2 %
-     - 1.00
+     - 1.01
      - slow
      - drawn
    * - mismatch_sinks
      - sigma between two sinks
      - at most 1 %
-     - 0.50
+     - 0.66
      - tt
      - drawn
    * - mismatch_sources
      - sigma between the two sources
      - at most 1 %
-     - 0.36
+     - 0.45
      - tt
      - drawn
    * - mismatch_sink_source
      - sigma between a sink and a source
      - at most 1 %
-     - 0.65
+     - 0.76
      - tt
      - drawn
    * - startup
      - error 50 us after a 1 us or 100 us ramp
      - at most 1 %
-     - 0.012
+     - 0.013
      - slow
      - drawn
    * - startup_alive
      - each output 50 us after each ramp
      - at least 16 uA
-     - 17.47
+     - 18.18
      - slow
      - drawn
    * - compliance_sink
@@ -161,19 +161,19 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - compliance_source
      - 0.2 to 0.73 V against 0.5 V, 1.08 V supply
      - at most 1 %
-     - 0.13
+     - 0.12
      - slow
      - drawn
    * - supply_current
      - less the delivered outputs, tt
      - at most 100 uA
-     - 64.4
+     - 64.3
      - tt
      - drawn
    * - startup_idle
      - start-up current once the loop runs
      - at most 1 uA
-     - 0.34
+     - 0.35
      - fast
      - drawn
    * - filter_tau
@@ -185,31 +185,31 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - loop_gain
      - core positive-feedback loop, 1 Hz to 10 GHz
      - at most -2 dB
-     - -6.18
-     - tt
+     - -6.19
+     - slow
      - drawn
    * - model_icarus
      - model against transistors, 96 points
      - at most 2 %
-     - 1.42
+     - 1.09
      - fast
      - drawn
    * - model_verilator
      - model against transistors, 96 points
      - at most 2 %
-     - 1.42
+     - 1.09
      - fast
      - drawn
    * - gm_temperature
      - replica NMOS consumer gm, 0 to 110 C, stretch
      - at most 8 %
-     - 3.79
+     - 4.00
      - slow
      - drawn
    * - psr_1mhz
      - output current per volt of supply at 1 MHz, stretch
      - at most 2 uA/V
-     - 1.31
+     - 1.32
      - fast
      - drawn
 
@@ -276,34 +276,40 @@ largest where several bits change at once.
      - Largest step
    * - tt
      - 8
-     - 16.56 uA
-     - 23.98 uA
-     - 2.05 %
-     - 2.92 %
+     - 16.72 uA
+     - 24.23 uA
+     - 1.98 %
+     - 3.04 %
    * - slow
-     - 12
-     - 15.10 uA
-     - 21.84 uA
-     - 2.03 %
-     - 2.91 %
+     - 11
+     - 15.24 uA
+     - 22.06 uA
+     - 2.00 %
+     - 3.01 %
    * - fast
      - 4
-     - 18.16 uA
-     - 26.33 uA
-     - 2.05 %
-     - 2.94 %
+     - 18.34 uA
+     - 26.51 uA
+     - 1.76 %
+     - 3.41 %
 
 The code is chosen on each die at 27 C as the one whose outputs lie nearest
 20 uA (tcl/trim.tcl). The picked codes run from 4 to 11 over the corners
 and the crossings of runs/crossings.txt, so at least four codes remain at
-either end. With a step under 3 %, the trimmed current lies within 1.5 % of
-20 uA before mismatch.
+either end. With a step under 3.5 %, the trimmed current lies within
+1.75 % of 20 uA before mismatch. At slow the bench picks code 11 where the
+locked corner holds code 12, which stays open in signoff/pending
+(trim_code_slow, Section 10).
 
 A fuse register holds the trim pins at 0 through reset and loads the code
 once the supply is up. bench/trimload.sp steps the code while the generator
 runs, from 0 to 8, 0 to 15 and 15 to 0 through 1 ns edges and the pins'
 1 kohm, and rows of the project's own judge each output 50 us after the
-step and its lowest current during it. @@TRIMLOAD@@
+step and its lowest current during it. In ``signoff run`` every output is
+within 0.0007 % of its final value 50 us after the step at every corner,
+and its lowest current during the step is at least 0.968 times the lower
+settled current (0 to 15 at fast), so no step passes through the dead
+state.
 
 5. Power-down
 =============
@@ -389,9 +395,90 @@ and fast, each with PD switched through a 10 ns edge and through a 10 us
 linear edge. Every pin is held at the middle of its compliance range (0.6 V
 for a sink, 0.465 V for a source), and the supply current is the average
 of a transient over 40 us with PD high. Each figure is the worst over every
-output, corner and edge, from @@RUN@@.
+output, corner and edge, from ``signoff run signoff/mudgm.toml`` in the
+clean-clone CI run, with the core extracted with wire resistance and
+capacitance, the start-up and cascode bias with capacitance and the filter
+and bank schematic.
 
-@@PDTABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 14 12 14
+
+   * - Row
+     - Condition
+     - Limit
+     - Worst
+     - Corner
+   * - pd_supply
+     - supply current with PD high, tt and slow
+     - at most 1 uA
+     - 0.246
+     - tt
+   * - pd_supply_fast
+     - supply current with PD high, fast
+     - at most 15 uA
+     - 9.73
+     - fast
+   * - pd_output
+     - each output with PD high
+     - at most 10 nA
+     - 4.08
+     - fast
+   * - pd_off
+     - each output from 20 us after PD rises, against its value before
+     - at most 1 %
+     - 0.015
+     - fast
+   * - pd_wake
+     - error 50 us after PD falls
+     - at most 1 %
+     - 0.018
+     - slow
+   * - pd_wake_alive
+     - each output 50 us after PD falls
+     - at least 16 uA
+     - 18.20
+     - slow
+   * - pd_ramp_wake
+     - error 50 us after the later of the PD fall and the end of a 1 us or
+       100 us ramp, PD high from 0 V
+     - at most 1 %
+     - 0.018
+     - slow
+   * - pd_ramp_alive
+     - each output at that time
+     - at least 16 uA
+     - 18.20
+     - slow
+   * - pd_brownout_supply
+     - supply current with PD high after a brown-out to 0.5 V, tt and slow
+     - at most 1 uA
+     - 0.246
+     - tt
+   * - pd_brownout_supply_fast
+     - the same at fast
+     - at most 15 uA
+     - 9.73
+     - fast
+   * - pd_brownout_output
+     - each output with PD high after the brown-out
+     - at most 10 nA
+     - 4.08
+     - fast
+   * - pd_brownout_wake
+     - error 50 us after PD falls, after the brown-out
+     - at most 1 %
+     - 0.018
+     - slow
+   * - pd_brownout_alive
+     - each output at that time
+     - at least 16 uA
+     - 18.20
+     - slow
+
+Every locked row of Section 3 runs with PD low through 1 kohm. The worst
+output with PD high is a source at fast (4.08 nA), and a sink passes at
+most 0.09 nA there.
 
 When PD falls, the parked state is the zero-current state of a supply
 ramp, so the start-up brings the generator up as after a ramp. The plot
@@ -480,7 +567,7 @@ current.
 The trim pins and PD must be tied or driven to full CMOS levels on VDD,
 and PD is tied to VSS where power-down is not used. The trim code may be
 loaded while the generator runs (Section 4). The generator draws at most
-@@IDD@@ uA of its own at typical, besides the 120 uA that it delivers. No
+64.3 uA of its own at typical, besides the 120 uA that it delivers. No
 reference voltage or clock is needed. The start-up brings the outputs within 1 % of
 their final values within 50 us after a supply ramp of 1 us, 100 us or
 10 ms.
@@ -690,37 +777,37 @@ with the core, start-up and cascode bias extracted.
      - Worst error
    * - tt
      - 1.2 V
-     - 19.88 uA
-     - 1.187
-     - 1.258
-     - 0.034 /V
-     - 19.89 uA
-     - 1.192
-     - 1.258
+     - 20.09 uA
+     - 1.190
+     - 1.246
+     - 0.035 /V
+     - 20.11 uA
+     - 1.195
+     - 1.245
      - 0.019 /V
-     - 1.04 %
+     - 0.92 %
    * - slow
      - 1.08 V
-     - 18.12 uA
-     - 1.183
-     - 1.249
+     - 18.31 uA
+     - 1.187
+     - 1.238
      - 0.041 /V
-     - 18.21 uA
-     - 1.186
-     - 1.245
-     - 0.022 /V
-     - 0.96 %
+     - 18.40 uA
+     - 1.190
+     - 1.234
+     - 0.023 /V
+     - 0.88 %
    * - fast
      - 1.32 V
-     - 21.80 uA
-     - 1.192
-     - 1.300
+     - 22.04 uA
+     - 1.181
+     - 1.283
      - 0.029 /V
-     - 21.74 uA
-     - 1.198
-     - 1.298
+     - 21.98 uA
+     - 1.187
+     - 1.281
      - 0.016 /V
-     - 1.42 %
+     - 1.09 %
 
 Icarus and Verilator give the same error to the printed digit. The worst
 error lies at code 0 and 0 C at every corner, where the exponent a drifts

@@ -253,7 +253,10 @@ The table below holds one row for each finding.
        1.580 ohm and the ends of Rs 1.907 and 1.999 ohm, each holding the
        rppd heads' own contacts (1.07 ohm a head), so the wiring adds at
        most 1.04 ohm; the datasheet's Section 7 gives every path. Trim
-       bench on the redrawn core (``signoff run``): TRIMFIGURES
+       bench on the redrawn core (``signoff run``): code 8 gives 20.09 to
+       20.11 uA at tt with steps from 1.98 % to 3.04 %, and the bench
+       picks 8 at tt, 11 at slow and 4 at fast. Slow picking 11 where the
+       lock holds 12 stays open (signoff/pending, trim_code_slow).
    * - R5-2
      - MP1 and MP2 ran a b b a a b b a in one diffusion, so only MP1 owned
        both diffusion ends, and the n-well edge lay 2.8 um away.
@@ -263,7 +266,9 @@ The table below holds one row for each finding.
        and 4.0 um beyond the cascodes'.
      - LVS of signoff/mudgm_core.toml passes with the dummies on VDD; the
        function, trim and mismatch rows of signoff/mudgm.toml on the
-       redrawn core are met (MISMATCHFIGURES).
+       redrawn core are met (sigmas of 30 samples at tt: 0.66 % between
+       sinks, 0.45 % between sources, 0.76 % between a sink and a
+       source).
    * - R5-3
      - The K = 4 pair was one 113 um row with MN1 one solid block, the
        common source s fed from the left end, and MN1's source and the
@@ -277,7 +282,7 @@ The table below holds one row for each finding.
      - LVS passes; the planted fault core_unit_source (one MN2 unit's
        sources on the v1 band) fails LVS as it should. ``make paths``:
        rs_top 1.907 ohm to the sixteen MN2 sources. function_tt on the
-       redrawn core: FUNCTIONFIGURES.
+       redrawn core: 20.09 to 20.11 uA.
    * - R5-4
      - At fast with PD high, parked gates leave each output stack at zero
        gate-source voltage; a sink passes 810 nA from its pin.
@@ -287,7 +292,8 @@ The table below holds one row for each finding.
        to n3 are pulled to VDD (MPDN0 to MPDN3, 0.3u/2u), so every output
        cascode is reverse biased; vpf and vnf are parked in the filter.
      - Row pd_output of signoff/mudgm.toml at tt, slow and fast, both PD
-       edges, pins at their compliance midpoints: @@R54@@
+       edges, pins at their compliance midpoints: at most 4.08 nA (a source
+       at fast), 0.09 nA for a sink at fast and 0.04 nA at tt.
    * - R5-5
      - Weak park switches may leave the beta multiplier at a reduced current
        at ss, 1.08 V and 110 C.
@@ -299,7 +305,11 @@ The table below holds one row for each finding.
        held off. ``make crossings`` runs the power-down, 1 us ramp and
        brown-out benches at slow_hot with code 12.
      - Rows pd_off, pd_wake, pd_ramp_wake and pd_brownout_wake at every
-       corner, and the slow_hot crossing (runs/crossings.txt): @@R55@@
+       corner, and the slow_hot crossing (runs/crossings.txt): every output
+       is under 0.015 % of its value 20 us after PD rises and within
+       0.018 % 50 us after PD falls, after a ramp with PD high and after a
+       brown-out. At slow_hot with code 12 the supply current with PD high
+       is 1.82 uA and every wake row is met.
    * - R5-6
      - The bank does not fit its 9,000 um2 budget beside its MIMs.
      - minor
@@ -331,4 +341,6 @@ The table below holds one row for each finding.
        most 15 uA, fast), taken from a transient, and the same for the
        supply after a brown-out; the datasheet's Section 5 budgets the
        supply current device by device at each corner.
-     - @@R59@@
+     - pd_supply at most 0.246 uA (tt) and 0.020 uA (slow), pd_supply_fast
+       9.73 uA, the same after a brown-out (``signoff run``); the budget of
+       ``make budget`` gives 0.246, 0.0198 and 9.73 uA on the schematic.

@@ -129,5 +129,5 @@ The core and sink reference line is 4.33 nA from the core and 2.15 nA from
 the reference branch on the sinks. The cascode bias line holds the vcp
 decoupling capacitors of the bank as well. The sinks' cascodes take their
 gate from the reference stack, so the cascode bias no longer reaches them.
-``signoff run`` finds at most @@NOISE@@ nA over the three corners, on the
+``signoff run`` finds at most 13.92 nA over the three corners, on the
 sources at fast.

@@ -148,6 +148,24 @@ proc scaled {rows factors} {
     }
 }
 
+# Returns how long after the time from sink 0 and source 0 (columns 2 and 3
+# of the rows) last lie outside 1 % of their final values.
+proc settled_after {path rows from} {
+    set last 0.0
+    foreach column {2 3} {
+        set final [lindex $rows end $column]
+        if {$final < 16e-6} {
+            fail "$path ends with [format %.2f [expr {1e6 * $final}]] uA"
+        }
+        foreach row $rows {
+            if {[lindex $row 0] > $from && abs([lindex $row $column] / $final - 1) > 0.01} {
+                set last [expr {max($last, [lindex $row 0] - $from)}]
+            }
+        }
+    }
+    return $last
+}
+
 # ---------------------------------------------------------------------------
 #  gnuplot
 # ---------------------------------------------------------------------------
@@ -323,8 +341,7 @@ draw plot_compliance compliance $script
 set run [sim plot_startup slow]
 set folder [run_folder plot_startup slow]
 
-# Settling ends when sink 0 and source 0 last enter 1 % of their values
-# 250 us after the ramp, counted from the end of the ramp.
+# Settling is counted from the end of the ramp.
 set script [preamble startup "Start-up, slow ([conditions $folder])" $run 2,1]
 foreach rise {1 100} {
     set path $folder/startup_${rise}us.dat
@@ -333,18 +350,7 @@ foreach rise {1 100} {
     if {abs([lindex $rows end 0] - $ramp_end - 250e-6) > 1e-9} {
         fail "$path does not end 250 us after the ramp"
     }
-    set settled 0.0
-    foreach column {2 3} {
-        set final [lindex $rows end $column]
-        if {$final < 16e-6} {
-            fail "$path ends with [format %.2f [expr {1e6 * $final}]] uA"
-        }
-        foreach row $rows {
-            if {abs([lindex $row $column] / $final - 1) > 0.01} {
-                set settled [expr {max($settled, [lindex $row 0] - $ramp_end)}]
-            }
-        }
-    }
+    set settled [settled_after $path $rows $ramp_end]
     set stop [expr {1 + $rise + 60}]
     set shown [lmap row $rows {
         if {[lindex $row 0] > 1e-6 * $stop} break
@@ -380,20 +386,8 @@ if {abs([lindex $rows end 0] - 400e-6) > 1e-9} {
     fail "$path does not end at 400 us"
 }
 
-# Wake ends when sink 0 and source 0 last leave 1 % of their final values,
-# counted from the PD fall at 200 us
-set woken 0.0
-foreach column {2 3} {
-    set final [lindex $rows end $column]
-    if {$final < 16e-6} {
-        fail "$path ends with [format %.2f [expr {1e6 * $final}]] uA"
-    }
-    foreach row $rows {
-        if {[lindex $row 0] > 200e-6 && abs([lindex $row $column] / $final - 1) > 0.01} {
-            set woken [expr {max($woken, [lindex $row 0] - 200e-6)}]
-        }
-    }
-}
+# Wake is counted from the PD fall at 200 us
+set woken [settled_after $path $rows 200e-6]
 
 set script [preamble wake "Power-down and wake, slow ([conditions $folder])" $run]
 append script [datablock wake [scaled $rows {1e6 1 1e6 1e6}]]

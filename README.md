@@ -36,7 +36,9 @@ start-up senses a cascoded 1/10 copy of the core current and, until it flows,
 raises vn and pulls vcp low. The cascode bias sets vcp by an rppd drop.
 The sink reference copies vp into an NMOS diode whose gate vnr is filtered
 for the sinks, and the top of its cascode stack biases the sink cascodes.
-The sources take the filtered vp.
+The sources take the filtered vp. PD high parks the core's gates, holds the
+start-up's kick off and reverse biases every output cascode, so that every
+bias current stops (doc/datasheet.rst Section 5).
 
 ## 2 Pins
 
@@ -51,15 +53,15 @@ The generator has the following pins, all referred to VSS.
 | ISNK[3:0] | output    | 20 uA sinks, current flows into the pin             |
 | ISRC[1:0] | output    | 20 uA sources, current flows out of the pin         |
 
-Each code step raises the output current by 2.05 to 2.92 %, and the range
-is 0.833 to 1.206 times the code-8 current (trim bench at the typical
+Each code step raises the output current by 1.98 to 3.04 %, and the range
+is 0.832 to 1.206 times the code-8 current (trim bench at the typical
 corner, core, start-up and cascode bias extracted). doc/datasheet.rst is the
 datasheet, with the trim, the application, the layout and the model.
 
 ## 3 Results
 
 The table below is from `signoff run signoff/mudgm.toml` in `.ci/run` on a
-clean clone, which took 5 min 8 s for all four configurations, at the locked
+clean clone, which took @@CITIME@@ for all four configurations, at the locked
 corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 12) and
 fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with the core extracted
 from its layout with wire resistance and capacitance, the start-up and
@@ -67,34 +69,60 @@ cascode bias with capacitance only, and the filter and bank as schematics,
 which the Netlist column calls drawn.
 signoff's own report says "met on the schematic" for these rows, because two
 of the five leaves have no layout. Worst is the worst value over every
-output, corner and ramp. The last three rows are the project's own, beyond
-the locked limits.
+output, corner, ramp, PD edge and code step. The rows below the locked ones
+are the project's own, beyond the locked limits.
 
 | Row                     | Limit            | Worst    | Corner      | Netlist   | Status                 |
 |-------------------------|------------------|----------|-------------|-----------|------------------------|
-| function_tt             | 19.2 to 20.8 uA  | 19.88    | tt          | drawn     | met                    |
-| function                | 16 to 30 uA      | 17.47    | slow        | drawn     | met                    |
-| noise                   | at most 25 nA    | 13.87    | fast        | drawn     | met                    |
-| trim                    | 19.2 to 20.8 uA  | 19.74    | fast, 27 C  | drawn     | met                    |
-| supply                  | at most 2 %      | 1.00     | slow        | drawn     | met                    |
-| mismatch_sinks          | at most 1 %      | 0.50     | tt, 30 runs | drawn     | met                    |
-| mismatch_sources        | at most 1 %      | 0.36     | tt, 30 runs | drawn     | met                    |
-| mismatch_sink_source    | at most 1 %      | 0.65     | tt, 30 runs | drawn     | met                    |
-| startup                 | at most 1 %      | 0.012    | slow        | drawn     | met                    |
-| startup_alive           | at least 16 uA   | 17.47    | slow        | drawn     | met                    |
+| function_tt             | 19.2 to 20.8 uA  | 20.11    | tt          | drawn     | met                    |
+| function                | 16 to 30 uA      | 18.18    | slow        | drawn     | met                    |
+| noise                   | at most 25 nA    | 13.92    | fast        | drawn     | met                    |
+| trim                    | 19.2 to 20.8 uA  | 19.72    | slow, 27 C  | drawn     | met                    |
+| supply                  | at most 2 %      | 1.01     | slow        | drawn     | met                    |
+| mismatch_sinks          | at most 1 %      | 0.66     | tt, 30 runs | drawn     | met                    |
+| mismatch_sources        | at most 1 %      | 0.45     | tt, 30 runs | drawn     | met                    |
+| mismatch_sink_source    | at most 1 %      | 0.76     | tt, 30 runs | drawn     | met                    |
+| startup                 | at most 1 %      | 0.013    | slow        | drawn     | met                    |
+| startup_alive           | at least 16 uA   | 18.18    | slow        | drawn     | met                    |
 | compliance_sink         | at most 1 %      | 0.73     | fast        | drawn     | met                    |
-| compliance_source       | at most 1 %      | 0.13     | slow        | drawn     | met                    |
-| supply_current          | at most 100 uA   | 64.4     | tt          | drawn     | met                    |
-| startup_idle            | at most 1 uA     | 0.34     | fast        | drawn     | met                    |
+| compliance_source       | at most 1 %      | 0.12     | slow        | drawn     | met                    |
+| supply_current          | at most 100 uA   | 64.3     | tt          | drawn     | met                    |
+| startup_idle            | at most 1 uA     | 0.35     | fast        | drawn     | met                    |
 | filter_tau              | at most 10 us    | 4.40     | slow        | drawn     | met                    |
-| loop_gain               | at most -2 dB    | -6.18    | tt          | drawn     | met                    |
-| model_icarus            | at most 2 %      | 1.42     | fast        | drawn     | met                    |
-| model_verilator         | at most 2 %      | 1.42     | fast        | drawn     | met                    |
-| gm_temperature          | at most 8 %      | 3.79     | slow, 27 C  | drawn     | met (stretch)          |
-| psr_1mhz                | at most 2 uA/V   | 1.31     | fast        | drawn     | met (stretch)          |
-| startup_ramp_10ms       | at most 1 %      | 0        | every       | drawn     | met                    |
-| startup_ramp_10ms_alive | at least 16 uA   | 17.47    | slow        | drawn     | met                    |
+| loop_gain               | at most -2 dB    | -6.19    | slow        | drawn     | met                    |
+| model_icarus            | at most 2 %      | 1.09     | fast        | drawn     | met                    |
+| model_verilator         | at most 2 %      | 1.09     | fast        | drawn     | met                    |
+| gm_temperature          | at most 8 %      | 4.00     | slow, 27 C  | drawn     | met (stretch)          |
+| psr_1mhz                | at most 2 uA/V   | 1.32     | fast        | drawn     | met (stretch)          |
+| startup_ramp_10ms       | at most 1 %      | @@R1@@   | @@R1C@@     | drawn     | met                    |
+| startup_ramp_10ms_alive | at least 16 uA   | @@R2@@   | slow        | drawn     | met                    |
 | kick_rearm              | at most 0 edges  | 0        | every       | drawn     | met                    |
+| pd_supply               | at most 1 uA     | 0.246    | tt          | drawn     | met                    |
+| pd_supply_fast          | at most 15 uA    | 9.73     | fast        | drawn     | met                    |
+| pd_output               | at most 10 nA    | 4.08     | fast        | drawn     | met                    |
+| pd_off                  | at most 1 %      | 0.015    | fast        | drawn     | met                    |
+| pd_wake                 | at most 1 %      | 0.018    | slow        | drawn     | met                    |
+| pd_wake_alive           | at least 16 uA   | 18.20    | slow        | drawn     | met                    |
+| pd_ramp_wake            | at most 1 %      | 0.018    | slow        | drawn     | met                    |
+| pd_ramp_alive           | at least 16 uA   | 18.20    | slow        | drawn     | met                    |
+| pd_brownout_supply      | at most 1 uA     | 0.246    | tt          | drawn     | met                    |
+| pd_brownout_supply_fast | at most 15 uA    | 9.73     | fast        | drawn     | met                    |
+| pd_brownout_output      | at most 10 nA    | 4.08     | fast        | drawn     | met                    |
+| pd_brownout_wake        | at most 1 %      | 0.018    | slow        | drawn     | met                    |
+| pd_brownout_alive       | at least 16 uA   | 18.20    | slow        | drawn     | met                    |
+| trim_load_0_8           | at most 1 %      | 0.0003   | slow        | drawn     | met                    |
+| trim_load_0_15          | at most 1 %      | 0.0007   | slow        | drawn     | met                    |
+| trim_load_15_0          | at most 1 %      | 0.0007   | slow        | drawn     | met                    |
+| trim_load_dip_0_8       | at least 0.5     | 0.993    | fast        | drawn     | met                    |
+| trim_load_dip_0_15      | at least 0.5     | 0.968    | fast        | drawn     | met                    |
+| trim_load_dip_15_0      | at least 0.5     | 1.000    | tt          | drawn     | met                    |
+
+The pd rows hold PD high from 150 to 400 us with every pin at the middle of
+its compliance range, and run with PD switched through a 10 ns and a 10 us
+edge. The supply rows of tt and slow give way to the fast rows at fast,
+where the lv NMOS leakage sets a floor of about 10 uA. The trim_load rows
+step the code while the generator runs. doc/datasheet.rst Section 5 gives
+the power-down budget device by device.
 
 Each drawn cell also has a configuration of its own, which runs the kit's
 DRC and LVS on it and its one row with that cell extracted. The table below
@@ -102,9 +130,9 @@ is from `signoff run` on each of them.
 
 | Configuration             | DRC   | LVS   | Area        | Row                                  | Verdict |
 |---------------------------|-------|-------|-------------|--------------------------------------|---------|
-| signoff/mudgm_core.toml   | clean | match | 10,674 um2  | loop_gain -6.18 dB (tt)              | PASS    |
-| signoff/mudgm_start.toml  | clean | match | 339 um2     | startup_idle 0.34 uA (fast)          | PASS    |
-| signoff/mudgm_casbias.toml| clean | match | 699 um2     | compliance_sink 0.73 % (fast)        | PASS    |
+| signoff/mudgm_core.toml   | clean | match | 8,422 um2   | loop_gain -6.19 dB (slow)            | PASS    |
+| signoff/mudgm_start.toml  | clean | match | 339 um2     | startup_idle 0.35 uA (fast)          | PASS    |
+| signoff/mudgm_casbias.toml| clean | match | 699 um2     | compliance_sink 0.74 % (fast)        | PASS    |
 
 In those three configurations only the drawn cell is listed, and the other
 four leaves enter as their schematic netlists through `[spice] include`,
@@ -128,10 +156,11 @@ as the results table.
 
 | Fault            | Slip                                                      | Caught by                              |
 |------------------|-----------------------------------------------------------|----------------------------------------|
-| kick_phase       | start-up kick gate on its own inverter output             | function_tt, 23.9 uA at tt             |
-| trim_gate_swap   | trim3 and trim2 on each other's switch in the core        | model_icarus, 18.7 % at fast           |
-| model_trim_order | trim bits taken in reverse order in the model             | model_verilator, 25.2 % at slow        |
+| kick_phase       | start-up kick gate on its own inverter output             | function_tt, 24.3 uA at tt             |
+| trim_gate_swap   | trim3 and trim2 on each other's switch in the core        | model_icarus, 18.6 % at tt             |
+| model_trim_order | trim bits taken in reverse order in the model             | model_verilator, 25.8 % at fast        |
 | core_unit_source | sources of the K-ratio unit MN2C strapped to vss (layout) | LVS of signoff/mudgm_core.toml         |
+| kick_ungated     | start-up chain and sense hold left ungated in power-down  | pd_supply, 122.0 uA at tt              |
 
 ## 4 Use
 

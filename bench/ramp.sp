@@ -20,11 +20,13 @@ let early = 1e-6 + $&ramp + 50e-6
 let late = 1e-6 + $&ramp + 250e-6
 let stop = late + 1e-6
 * A millisecond ramp with no maximum step stopped on "timestep too small"
-* while the kick toggled below the operating range. A 1 us maximum step
-* holds it; 0.2 us took over 10 minutes at tt once the core was extracted
-* with wire resistance (about 3,700 resistors), and gave the same figures on
-* a 1 ms ramp (20.0936 uA at tt, settle 0 %, no re-arm).
-tran 50n $&stop 0 1u
+* while the kick toggled below the operating range, about 380 times at slow
+* between 0.19 and 0.66 V of rail. With the core extracted with wire
+* resistance, a 0.2 us maximum step took over 10 minutes at tt, and a 1 us
+* step stopped at slow 5.3 ms into the ramp once the PD input stage was
+* added. A 2 us step passes every corner, and backward Euler took over
+* 10 minutes at slow.
+tran 50n $&stop 0 2u
 
 foreach k 0 1 2 3 4 5
   meas tran early_a find v(s$k) at=$&early

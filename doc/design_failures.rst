@@ -341,3 +341,19 @@ second inverter. Second-order gear was the common factor: backward Euler
 at tt, slow, fast and slow_hot on the schematic, and the power-down bench
 at tt with the core, start-up and cascode bias extracted. The four benches
 now run backward Euler with a 0.2 us maximum step and no added capacitor.
+
+25. The 10 ms ramp stopped at slow once the PD input stage was added
+====================================================================
+
+In the clean-clone CI run after the power-down mode was added, the 10 ms
+ramp of bench/ramp.sp stopped at slow on "timestep too small" at node vdd,
+5.3 ms into the ramp with the rail near 0.6 V, and its three rows gave no
+value (1 us maximum step, core extracted with wire resistance). The start-up
+kick toggles about 380 times at slow while the rail rises from 0.19 to
+0.66 V (schematic, the same before the power-down mode), and each toggle
+forces short steps. Attempts, each on the deck and netlists of that run:
+backward Euler (maxord=1), as in the power-down benches, passed at tt but
+had not finished at slow after the bench's 10 minutes; a 1 us step stopped
+again at 5.30 ms; a 2 us step passed at slow in 243 s and at tt and fast in
+87 s each, with the figures of the 1 us runs at tt and fast. The bench now
+holds a 2 us maximum step.

@@ -11,7 +11,11 @@ vsupply supply 0 pwl(0 0 1u 0 {1u + ramp} {vdd})
 vload   load   0 {vdd}
 xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
 
-.options method=gear reltol=1e-4
+* Backward Euler at reltol 1e-3. Second-order gear stopped on "timestep too
+* small" at node vdd at slow, at a time that moved with each extraction of
+* the core, while the loop regenerated out of its vcp-high state near 0.8 V
+* of rail; backward Euler at reltol 1e-4 took over 10 minutes there.
+.options method=gear maxord=1 reltol=1e-3
 
 .control
 let ramp = 10e-3
@@ -22,10 +26,8 @@ let stop = late + 1e-6
 * A millisecond ramp with no maximum step stopped on "timestep too small"
 * while the kick toggled below the operating range, about 380 times at slow
 * between 0.19 and 0.66 V of rail. With the core extracted with wire
-* resistance, a 0.2 us maximum step took over 10 minutes at tt, and a 1 us
-* step stopped at slow 5.3 ms into the ramp once the PD input stage was
-* added. A 2 us step passes every corner, and backward Euler took over
-* 10 minutes at slow.
+* resistance, a 0.2 us maximum step took over 10 minutes at tt; 2 us holds
+* the run to under 3 minutes at each corner.
 tran 50n $&stop 0 2u
 
 foreach k 0 1 2 3 4 5

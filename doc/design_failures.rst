@@ -354,6 +354,13 @@ kick toggles about 380 times at slow while the rail rises from 0.19 to
 forces short steps. Attempts, each on the deck and netlists of that run:
 backward Euler (maxord=1), as in the power-down benches, passed at tt but
 had not finished at slow after the bench's 10 minutes; a 1 us step stopped
-again at 5.30 ms; a 2 us step passed at slow in 243 s and at tt and fast in
-87 s each, with the figures of the 1 us runs at tt and fast. The bench now
-holds a 2 us maximum step.
+again at 5.30 ms; a 2 us step passed at slow in 243 s on one extraction of
+the core but stopped in the next clean-clone CI run at 7.50 ms, where the
+loop regenerates out of its vcp-high state with the rail near 0.81 V. On
+that run's own deck, a shunt capacitance of 1e-16 F on every node passed
+and one of 1e-15 F stopped at 7.50 ms, backward Euler at a 10 us step
+stopped too, and backward Euler at reltol 3e-4 passed in 480 s. Backward
+Euler at reltol 1e-3 with a 2 us step passed at slow in 103 s on that
+deck and in 150 s on the earlier extraction, and at tt and fast in 80 and
+70 s, with the same figures as the tighter runs (18.179 to 18.286 uA at
+slow, 20.093 to 20.107 uA at tt). The bench now runs that way.

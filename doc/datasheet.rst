@@ -234,7 +234,7 @@ from the same run.
    * - startup_ramp_10ms_alive
      - each output 50 us after the 10 ms ramp
      - at least 16 uA
-     - 17.47
+     - 18.18
      - slow
    * - kick_rearm
      - kick edges with the rail inside 1.08 to 1.32 V

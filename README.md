@@ -61,7 +61,7 @@ datasheet, with the trim, the application, the layout and the model.
 ## 3 Results
 
 The table below is from `signoff run signoff/mudgm.toml` in `.ci/run` on a
-clean clone, which took @@CITIME@@ for all four configurations, at the locked
+clean clone, which took 16 min 7 s for all four configurations, at the locked
 corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 12) and
 fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with the core extracted
 from its layout with wire resistance and capacitance, the start-up and
@@ -94,8 +94,8 @@ are the project's own, beyond the locked limits.
 | model_verilator         | at most 2 %      | 1.09     | fast        | drawn     | met                    |
 | gm_temperature          | at most 8 %      | 4.00     | slow, 27 C  | drawn     | met (stretch)          |
 | psr_1mhz                | at most 2 uA/V   | 1.32     | fast        | drawn     | met (stretch)          |
-| startup_ramp_10ms       | at most 1 %      | @@R1@@   | @@R1C@@     | drawn     | met                    |
-| startup_ramp_10ms_alive | at least 16 uA   | @@R2@@   | slow        | drawn     | met                    |
+| startup_ramp_10ms       | at most 1 %      | 0        | every       | drawn     | met                    |
+| startup_ramp_10ms_alive | at least 16 uA   | 18.18    | slow        | drawn     | met                    |
 | kick_rearm              | at most 0 edges  | 0        | every       | drawn     | met                    |
 | pd_supply               | at most 1 uA     | 0.246    | tt          | drawn     | met                    |
 | pd_supply_fast          | at most 15 uA    | 9.73     | fast        | drawn     | met                    |
@@ -143,7 +143,9 @@ together in signoff/mudgm.toml.
 with wcs resistors (110 C), ff with bcs resistors (110 C) and ss with wcs
 resistors (110 C), all at 1.08 V and each trimmed first, and records the
 result in runs/crossings.txt (11 min 5 s). Every binding row is met there,
-and so is the stretch row psr_1mhz (at most 1.78 uA/V, at ss/bcs).
+and so is the stretch row psr_1mhz (at most 1.78 uA/V, at ss/bcs). At ss
+with wcs resistors and 110 C it also runs the power-down, ramp and brown-out
+benches at code 12, where the supply current with PD high is 1.82 uA.
 `make mismatch` runs 300 samples at each corner on the schematic and
 records the mean and sigma of each pair in runs/mismatch.txt. The sinks run
 0.12 % below the sources at tt, 0.64 % below at slow and 0.43 % above at

@@ -387,8 +387,13 @@ multiplier holds itself on unless a park takes about a fifth of its
 current, and a minimum-length lv NMOS leaks least. The filtered gates'
 parks leak through the rhigh in normal operation, so each is held to
 30 uV at fast. A 0.15u/0.13u PMOS leaks 0.87 nA there and a single
-0.15u/0.13u NMOS 0.62 nA (device bench at ff, 1.32 V, 110 C), while a
-longer PMOS leaks less and a longer NMOS more.
+0.15u/0.13u NMOS 0.62 nA at ff, 1.32 V and 110 C, while a longer PMOS
+leaks less and a longer NMOS more. The park currents and leakages in this
+section come from operating points of single transistors on the kit's
+models (ss, 1.08 V and 110 C for the park currents, each drain at its
+node's voltage in normal operation; ff, 1.32 V and 110 C for the
+leakages). Those device decks are not part of the project or of any make
+target, so these figures are not recorded in runs/.
 
 The rows below are the project's own, in signoff/mudgm.toml, at tt, slow
 and fast, each with PD switched through a 10 ns edge and through a 10 us

@@ -300,7 +300,8 @@ The table below holds one row for each finding.
      - serious
      - Minimum-length parks in the core: MPDVP (4u/0.13u) takes 345 uA
        from vp, MPDVN and MPDG (2u/0.13u) 421 uA from vn and 307 uA from g
-       at ss, 1.08 V and 110 C (device bench), 11 times or more the core's
+       at ss, 1.08 V and 110 C (single-transistor operating points, not
+       recorded in runs/), 11 times or more the core's
        27.5 uA at code 12. The start-up's kick and sense pull-down are
        held off. ``make crossings`` runs the power-down, 1 us ramp and
        brown-out benches at slow_hot with code 12.

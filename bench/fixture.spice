@@ -62,3 +62,19 @@ xsink3  isnk3 load sense3 mudgm_sink_consumer
 xsrc0   isrc0 sense4      mudgm_source_consumer
 xsrc1   isrc1 sense5      mudgm_source_consumer
 .ends
+
+* ---------------------------------------------------------------------------
+*  Output pins held at their compliance midpoints
+* ---------------------------------------------------------------------------
+* Each pin has an ammeter of its own (vsink0 to vsource1), positive in the
+* pin's own direction, read from a deck as i(v.XNAME.vsink0).
+.subckt mudgm_midpoints isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+vsinks   sinks   0 0.6
+vsources sources 0 0.465
+vsink0   sinks isnk0   0
+vsink1   sinks isnk1   0
+vsink2   sinks isnk2   0
+vsink3   sinks isnk3   0
+vsource0 isrc0 sources 0
+vsource1 isrc1 sources 0
+.ends

@@ -15,15 +15,7 @@ rpd     pdlevel pd 1k
 xtrim   trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
 xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
 
-* Every pin at the middle of its compliance range, through its ammeter
-vsinks   sinks   0 0.6
-vsources sources 0 0.465
-vsink0   sinks isnk0   0
-vsink1   sinks isnk1   0
-vsink2   sinks isnk2   0
-vsink3   sinks isnk3   0
-vsource0 isrc0 sources 0
-vsource1 isrc1 sources 0
+xpins   isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_midpoints
 
 * Backward Euler. With second-order gear, runs stopped on "timestep too
 * small" at node vdd while the PD input stage switched, at a time that
@@ -32,7 +24,7 @@ vsource1 isrc1 sources 0
 .csparam edge={edge}
 
 .control
-save i(vsupply) i(vsink0) i(vsink1) i(vsink2) i(vsink3) i(vsource0) i(vsource1)
+save i(vsupply) i(v.xpins.vsink0) i(v.xpins.vsink1) i(v.xpins.vsink2) i(v.xpins.vsink3) i(v.xpins.vsource0) i(v.xpins.vsource1)
 tran 50n 700u 0 0.2u
 
 * Judged from the end of each PD edge
@@ -44,13 +36,13 @@ meas tran supply_a avg i(vsupply) from=350u to=390u
 let idd_ua = -1e6 * supply_a
 print idd_ua
 
-foreach meter vsink0 vsink1 vsink2 vsink3 vsource0 vsource1
-  meas tran on_a find i($meter) at=149u
-  let magnitude = abs(i($meter))
+foreach meter xpins.vsink0 xpins.vsink1 xpins.vsink2 xpins.vsink3 xpins.vsource0 xpins.vsource1
+  meas tran on_a find i(v.$meter) at=149u
+  let magnitude = abs(i(v.$meter))
   meas tran off_a max magnitude from=$&off_from to=399u
-  meas tran high_a avg i($meter) from=350u to=390u
-  meas tran wake_a find i($meter) at=$&wake_at
-  meas tran final_a find i($meter) at=699u
+  meas tran high_a avg i(v.$meter) from=350u to=390u
+  meas tran wake_a find i(v.$meter) at=$&wake_at
+  meas tran final_a find i(v.$meter) at=699u
 
   * Output with PD high, its pin held at its compliance midpoint
   let leak_na = 1e9 * abs(high_a)

@@ -18,15 +18,7 @@ rpd     pdlevel pd 1k
 xtrim   trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
 xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
 
-* Every pin at the middle of its compliance range, through its ammeter
-vsinks   sinks   0 0.6
-vsources sources 0 0.465
-vsink0   sinks isnk0   0
-vsink1   sinks isnk1   0
-vsink2   sinks isnk2   0
-vsink3   sinks isnk3   0
-vsource0 isrc0 sources 0
-vsource1 isrc1 sources 0
+xpins   isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_midpoints
 
 * Backward Euler. With second-order gear, runs stopped on "timestep too
 * small" at node vdd while the PD input stage switched, at a time that
@@ -36,7 +28,7 @@ vsource1 isrc1 sources 0
 .csparam release={release}
 
 .control
-save v(supply) v(pd) i(vsink0) i(vsink1) i(vsink2) i(vsink3) i(vsource0) i(vsource1)
+save v(supply) v(pd) i(v.xpins.vsink0) i(v.xpins.vsink1) i(v.xpins.vsink2) i(v.xpins.vsink3) i(v.xpins.vsource0) i(v.xpins.vsource1)
 
 * Judged 50 us after the later of the PD fall and the ramp's end
 let judged = release + 50e-6
@@ -47,9 +39,9 @@ let late = judged + 250e-6
 let stop = late + 1e-6
 tran 50n $&stop 0 0.2u
 
-foreach meter vsink0 vsink1 vsink2 vsink3 vsource0 vsource1
-  meas tran wake_a find i($meter) at=$&judged
-  meas tran final_a find i($meter) at=$&late
+foreach meter xpins.vsink0 xpins.vsink1 xpins.vsink2 xpins.vsink3 xpins.vsource0 xpins.vsource1
+  meas tran wake_a find i(v.$meter) at=$&judged
+  meas tran final_a find i(v.$meter) at=$&late
   let wake_ua = 1e6 * wake_a
   print wake_ua
   if final_a lt 16e-6

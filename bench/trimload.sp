@@ -26,15 +26,7 @@ rbit3   bit3 trim3 1k
 xpd     pd mudgm_pd_low
 xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
 
-* Every pin at the middle of its compliance range, through its ammeter
-vsinks   sinks   0 0.6
-vsources sources 0 0.465
-vsink0   sinks isnk0   0
-vsink1   sinks isnk1   0
-vsink2   sinks isnk2   0
-vsink3   sinks isnk3   0
-vsource0 isrc0 sources 0
-vsource1 isrc1 sources 0
+xpins   isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_midpoints
 
 * Backward Euler. With second-order gear, runs stopped on "timestep too
 * small" at node vdd while the PD input stage switched, at a time that
@@ -42,14 +34,14 @@ vsource1 isrc1 sources 0
 .options method=gear maxord=1 reltol=1e-4
 
 .control
-save i(vsink0) i(vsink1) i(vsink2) i(vsink3) i(vsource0) i(vsource1)
+save i(v.xpins.vsink0) i(v.xpins.vsink1) i(v.xpins.vsink2) i(v.xpins.vsink3) i(v.xpins.vsource0) i(v.xpins.vsource1)
 tran 50n 450u 0 0.2u
 
-foreach meter vsink0 vsink1 vsink2 vsink3 vsource0 vsource1
-  meas tran before_a find i($meter) at=149u
-  meas tran judged_a find i($meter) at=200u
-  meas tran final_a find i($meter) at=449u
-  meas tran lowest_a min i($meter) from=150u to=449u
+foreach meter xpins.vsink0 xpins.vsink1 xpins.vsink2 xpins.vsink3 xpins.vsource0 xpins.vsource1
+  meas tran before_a find i(v.$meter) at=149u
+  meas tran judged_a find i(v.$meter) at=200u
+  meas tran final_a find i(v.$meter) at=449u
+  meas tran lowest_a min i(v.$meter) from=150u to=449u
 
   * Within 1 % 50 us after the step, against the value 300 us after it
   if final_a lt 10e-6

@@ -172,6 +172,12 @@ SG13G2 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off, and SIGNOFF OPEN means that everything that
 failed stands in signoff/pending.
 
+The specification asks for a script of the project's own that measures two
+of the kit's rules, the latch-up rule LU.b and the wide-line spacing rules.
+No such script is kept, because signoff's DRC runs the kit's whole deck
+with both rules in it (M1.e, M1.f, Mn.e, Mn.f and TM2.bR for the wide
+lines), and the project writes no check that signoff makes.
+
 | Command       | What it does                                                        |
 |---------------|---------------------------------------------------------------------|
 | `make`        | netlists the leaves, draws the three cells and runs every bench at tt |

@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # ---------------------------------------------------------------------------
 #  Drawn cells from Magic Tcl
 # ---------------------------------------------------------------------------
-DRAWN   := mudgm_core mudgm_start mudgm_casbias
+DRAWN   := mudgm_core mudgm_start mudgm_casbias mudgm_filter
 LAYOUT  := $(DRAWN:%=build/layout/%.gds)
 MAGIC   := magic -dnull -noconsole \
            -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # ---------------------------------------------------------------------------
 #  Drawn cells from Magic Tcl
 # ---------------------------------------------------------------------------
-DRAWN   := mudgm_core mudgm_start mudgm_casbias
+DRAWN   := mudgm_core mudgm_start mudgm_casbias mudgm_bank
 LAYOUT  := $(DRAWN:%=build/layout/%.gds)
 MAGIC   := magic -dnull -noconsole \
            -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -73,15 +73,21 @@ clean:
 	rm -rf build spec
 
 # ---------------------------------------------------------------------------
-#  Resistance of the trim and Rs paths in the drawn core, outside CI
+#  Resistance of the wiring paths in the drawn core and bank, outside CI
 # ---------------------------------------------------------------------------
 # signoff extracts the core with wire resistance, as its configuration
-# names, and tcl/paths.tcl sums each path of layout/mudgm_core.paths.
+# names, and tcl/paths.tcl sums each path of layout/mudgm_core.paths. The
+# bank's configuration extracts capacitance only, so a copy with "rc" is
+# extracted for layout/mudgm_bank.paths.
 .PHONY: paths
-paths: $(NETLIST) build/layout/mudgm_core.gds
-	@mkdir -p runs
+paths: $(NETLIST) build/layout/mudgm_core.gds build/layout/mudgm_bank.gds
+	@mkdir -p runs build/paths
 	signoff extract signoff/mudgm_core.toml mudgm_core
-	tclsh tcl/paths.tcl build/extracted/mudgm_core.spice layout/mudgm_core.paths > runs/paths.txt \
+	sed 's/^parasitics  = "c"$$/parasitics  = "rc"/' signoff/mudgm_bank.toml > build/paths/mudgm_bank.toml
+	grep -q '^parasitics  = "rc"$$' build/paths/mudgm_bank.toml
+	signoff extract build/paths/mudgm_bank.toml mudgm_bank --out build/paths/signoff --to build/paths
+	{ tclsh tcl/paths.tcl build/extracted/mudgm_core.spice layout/mudgm_core.paths \
+	    && tclsh tcl/paths.tcl build/paths/mudgm_bank.spice layout/mudgm_bank.paths; } > runs/paths.txt \
 	    || { rm -f runs/paths.txt; exit 1; }
 	cat runs/paths.txt
 

@@ -6,6 +6,7 @@ namespace eval mudgm::paths {
     variable iteration_limit 20000
     variable tolerance       1e-9
     variable mos_models      {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
+    variable cap_models      {cap_cmim}
     variable scales {
         ""   1.0
         t    1e12
@@ -89,6 +90,7 @@ proc mudgm::paths::Statements {path} {
 # and mos {name drain gate source body}.
 proc mudgm::paths::read_netlist {path} {
     variable mos_models
+    variable cap_models
 
     set resistors {}
     set rppd      {}
@@ -146,6 +148,8 @@ proc mudgm::paths::read_netlist {path} {
                         error "$where: $model $name needs 4 terminals, not [llength $nodes]"
                     }
                     lappend mos [list $name {*}$nodes]
+                } elseif {$model in $cap_models} {
+                    # A MIM passes no DC current
                 } else {
                     error "$where: device $name has unknown model \"$model\""
                 }
@@ -189,8 +193,8 @@ proc mudgm::paths::read_netlist {path} {
 #  Terminal selectors
 # ---------------------------------------------------------------------------
 
-# A selector is {rppd NET} or {mos NET ?gate=NET? ?drain=NET?}. Returns the
-# sorted nodes of the matching terminals.
+# A selector is {rppd NET}, {mos NET ?gate=NET? ?drain=NET?} or {port NET}.
+# Returns the sorted nodes of the matching terminals.
 proc mudgm::paths::select {netlist selector} {
     set options [Options $selector]
     lassign $selector kind net
@@ -231,6 +235,15 @@ proc mudgm::paths::select {netlist selector} {
                 }
             }
         }
+        port {
+            # The node of the port's label, such as a rail's star point
+            foreach resistor [dict get $netlist resistors] {
+                if {$net in [lrange $resistor 0 1]} {
+                    lappend nodes $net
+                    break
+                }
+            }
+        }
     }
     if {[llength $nodes] == 0} {
         error "selector \"$selector\" matches no terminal in [dict get $netlist file]"
@@ -246,6 +259,7 @@ proc mudgm::paths::Options {selector} {
     switch -- $kind {
         rppd    {set allowed {}}
         mos     {set allowed {gate drain}}
+        port    {set allowed {}}
         default {error "selector \"$selector\" has unknown kind \"$kind\""}
     }
     set options [dict create]
@@ -505,7 +519,7 @@ proc mudgm::paths::read_table {path} {
             continue
         }
         set name [lindex $words 0]
-        if {$name in {rppd mos} || ![regexp {^[A-Za-z0-9_.]+$} $name]} {
+        if {$name in {rppd mos port} || ![regexp {^[A-Za-z0-9_.]+$} $name]} {
             error "$path:$number: \"$name\" is not a path name"
         }
         if {$name in $names} {
@@ -513,7 +527,7 @@ proc mudgm::paths::read_table {path} {
         }
         set selectors {}
         foreach word [lrange $words 1 end] {
-            if {$word in {rppd mos}} {
+            if {$word in {rppd mos port}} {
                 lappend selectors [list $word]
             } elseif {[llength $selectors] == 0} {
                 error "$path:$number: path $name has \"$word\" before a selector"

@@ -202,6 +202,21 @@ test select-kind {unknown kind} -body {
         [pathsCase paths_tap.spice]] {res r8}
 } -returnCodes error -result {selector "res r8" has unknown kind "res"}
 
+test select-port {the node of the rail's label} -body {
+    mudgm::paths::select [mudgm::paths::read_netlist \
+        [pathsCase paths_rail.spice]] {port vss}
+} -result vss
+
+test select-port-nothing {a port with no node among the resistors} -body {
+    mudgm::paths::select [mudgm::paths::read_netlist \
+        [pathsCase paths_rail.spice]] {port vdd}
+} -returnCodes error -match glob -result {selector "port vdd" matches no terminal in *}
+
+test select-rail {each source to the port past a MIM} -body {
+    list [selected paths_rail {mos vss drain=n0} {port vss}] \
+         [selected paths_rail {mos vss drain=n1} {port vss}]
+} -match ohms -result {7 8}
+
 test select-paths {both paths of the tap case} -body {
     list [selected paths_tap {rppd r8} {mos r8 gate=trim3}] \
          [selected paths_tap {rppd vss} {mos vss gate=g drain=g}]

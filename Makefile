@@ -28,11 +28,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 #  Drawn cells from Magic Tcl
 # ---------------------------------------------------------------------------
 DRAWN   := mudgm_core mudgm_start mudgm_casbias mudgm_filter mudgm_bank
-LAYOUT  := $(DRAWN:%=build/layout/%.gds)
+LAYOUT  := $(DRAWN:%=build/layout/%.gds) build/layout/mudgm.gds
 MAGIC   := magic -dnull -noconsole \
            -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) build/lef/mudgm.lef
 
 # Each script runs from the project's root and writes build/layout/CELL.gds.
 # Magic exits with 0 after a script error, so the old GDS is removed first
@@ -43,10 +43,25 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > $(@D)/$*.log 2>&1 < /dev/null || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "$@: not written"; exit 1; }
 
+# The top places the five leaves as they were written, and writes its LEF
+# abstract in the same run.
+build/layout/mudgm.gds build/lef/mudgm.lef &: layout/mudgm.tcl $(DRAWN:%=build/layout/%.gds)
+	@mkdir -p build/layout build/lef
+	@rm -f build/layout/mudgm.gds build/lef/mudgm.lef
+	$(MAGIC) $< > build/layout/mudgm.log 2>&1 < /dev/null || { cat build/layout/mudgm.log; exit 1; }
+	@test -s build/layout/mudgm.gds -a -s build/lef/mudgm.lef || \
+	    { cat build/layout/mudgm.log; echo "build/layout/mudgm.gds or its LEF: not written"; exit 1; }
+
+# LVS schematic of the top: the leaves and spice/mudgm.spice without its
+# wire loads, which the top's extraction replaces
+build/top/mudgm.spice: spice/mudgm.spice $(NETLIST)
+	@mkdir -p $(@D)
+	{ cat $(NETLIST); grep -v cparasitic spice/mudgm.spice; } > $@
+
 # Views of the drawn cells for the datasheet, outside CI
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 .PHONY: pictures
-pictures: $(DRAWN:%=doc/%.png)
+pictures: $(DRAWN:%=doc/%.png) doc/mudgm.png
 
 doc/%.png: build/layout/%.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ $(LYP)
@@ -61,7 +76,7 @@ typical: $(NETLIST) $(LAYOUT)
 #  Tests and sign-off
 # ---------------------------------------------------------------------------
 # The pending list is printed whatever the verdict.
-test: $(NETLIST) $(LAYOUT)
+test: $(NETLIST) $(LAYOUT) build/lef/mudgm.lef build/top/mudgm.spice
 	tclsh tests/all.tcl
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -90,6 +105,23 @@ paths: $(NETLIST) build/layout/mudgm_core.gds build/layout/mudgm_bank.gds
 	    && tclsh tcl/paths.tcl build/paths/mudgm_bank.spice layout/mudgm_bank.paths; } > runs/paths.txt \
 	    || { rm -f runs/paths.txt; exit 1; }
 	cat runs/paths.txt
+
+# ---------------------------------------------------------------------------
+#  Routing loads of the top, outside CI
+# ---------------------------------------------------------------------------
+# The top is extracted flat and each leaf alone, and tcl/wireload.tcl gives
+# what the top's routing adds to each net between the leaves. The loads in
+# spice/mudgm.spice are typed in from runs/wireload.txt.
+BETWEEN := vp vn vcp vnr vpf vnf awake sleep
+
+.PHONY: wireload
+wireload: $(NETLIST) $(LAYOUT) build/top/mudgm.spice
+	@mkdir -p runs
+	signoff extract signoff/mudgm_top.toml mudgm
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	tclsh tcl/wireload.tcl build/extracted/mudgm.spice "$(BETWEEN)" \
+	    $(DRAWN:%=build/extracted/%.spice) > runs/wireload.txt || { rm -f runs/wireload.txt; exit 1; }
+	cat runs/wireload.txt
 
 # ---------------------------------------------------------------------------
 #  Release crossings, outside CI

@@ -127,7 +127,7 @@ set filter_x 86.0
 set gap_b    6.6
 
 lassign [leaf_size mudgm_core]   - - core_w   core_h
-lassign [leaf_size mudgm_filter] - - filter_w filter_h
+lassign [leaf_size mudgm_filter] - - filter_w -
 lassign [leaf_size mudgm_bank]   - - bank_w   bank_h
 set bank_x  [expr {$filter_x + $filter_w + $gap_b}]
 set bank_y  [expr {$base + $bank_w}]
@@ -267,7 +267,7 @@ set core_top [expr {$base + $core_h}]
 set vcp_y    [expr {$core_top + 1.7}]
 set vcp_core [centre_x xcore vcp]
 set vcp_cas  [expr {[lindex [at xcas vcp] 0] + 0.15}]
-set vcp_rise [expr {[centre_x xstart vcp]}]
+set vcp_rise [centre_x xstart vcp]
 set vcp_up   44.0
 vwire m3 $vcp_core $core_top $vcp_y 0.5
 via 2 $vcp_core $vcp_y
@@ -300,7 +300,6 @@ hwire m2 [lindex [at xstart vp] 0] $vp_core $vp_start_y 0.3
 via 2 $vp_core $vp_start_y
 
 # Start-up pins on its right edge out to their rising tracks
-set start_right [lindex [at xstart vp] 2]
 set rise(awake) 26.0
 set rise(sleep) 27.5
 set rise(pd)    29.0

@@ -364,3 +364,19 @@ Euler at reltol 1e-3 with a 2 us step passed at slow in 103 s on that
 deck and in 150 s on the earlier extraction, and at tt and fast in 80 and
 70 s, with the same figures as the tighter runs (18.179 to 18.286 uA at
 slow, 20.093 to 20.107 uA at tt). The bench now runs that way.
+
+26. Every output 36 % high with the source mirrors in 16 fingers
+================================================================
+
+The first drawing of the bank split MPR, MPO0 and MPO1 (164u/1.5u) into 16
+fingers of 10.25 um, so that the source row fitted under the MIMs, while MP1
+and MP2 in the core keep 8 fingers of 20.5 um. The lv PMOS model gives
+narrow fingers more current at the same W/L: at a Vsg of 0.45 V and a Vsd
+of 0.6 V (tt) a 164u/1.5u device carries 48.95 uA in 8 fingers and 63.47 uA
+in 16. MPR and the output sources therefore copied MP1 with a gain of about
+1.3, and every output read 27.1 to 27.2 uA at tt and code 8 (dc bench,
+schematic). The three devices are back to 8 fingers of 20.5 um, exactly as
+MP1 and MP2, and the bank keeps its 64 um height because the source
+cascodes now sit beside the taller mirror row instead of under it. The dc
+bench reads 19.88 uA at tt on the schematic and 20.09 to 20.11 uA with the
+leaves extracted.

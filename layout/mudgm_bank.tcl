@@ -194,10 +194,10 @@ proc tab {x y side} {
 # ---------------------------------------------------------------------------
 # From the bottom: inputs, the sink mirror row, the vss rail over its tie
 # row, the sink cascodes, a channel with the shift resistor, NMOS parks and
-# the park gate buses, then the source cascodes and source mirror in one
-# n-well with the vdd rail above. The three MIMs lie over the rows on a
-# Metal5 plate with TopMetal2 strips above. Inputs come up on Metal4, and
-# outputs go up on Metal4 to Metal3 pins.
+# the park gate buses, then one n-well with the source mirror in the middle,
+# its cascodes beside it and the vdd rail above. The three MIMs lie over the
+# rows on a Metal5 plate with TopMetal2 strips above. Inputs come up on
+# Metal4, and outputs go up on Metal4 to Metal3 pins.
 
 set left       0.0
 set centre     92.73
@@ -210,16 +210,17 @@ set column     35.04
 array set rowy {
     sink            10.1
     sink_cascode    23.7
-    source_cascode  39.6
-    source          53.4
+    source_cascode  43.1
+    source          48.3
 }
 
-# Metal2 bands of sources (s) and drains (d), offsets from the row centre
+# Metal2 bands of sources (s) and drains (d), offsets from the row centre.
+# The source cascodes use a low and a high band, each for either terminal.
 array set bands {
-    sink,s            {-5.7 -0.4}   sink,d            {0.4 5.9}
-    sink_cascode,s    {-4.9 -0.4}   sink_cascode,d    {0.4 4.9}
-    source_cascode,d  {-5.0 -0.4}   source_cascode,s  {0.4 5.0}
-    source,d          {-5.0 -0.4}   source,s          {0.4 4.8}
+    sink,s                 {-5.7 -0.4}   sink,d                 {0.4 5.9}
+    sink_cascode,s         {-4.9 -0.4}   sink_cascode,d         {0.4 4.9}
+    source_cascode,low     {-5.0 -0.4}   source_cascode,high    {0.4 5.0}
+    source,d               {-9.9 -0.4}   source,s               {0.4 9.8}
 }
 
 set input_y    1.2
@@ -229,17 +230,19 @@ set vss_y1     19.9
 set tie_y      17.3
 set awake_y    29.7
 set sleep_y    30.45
-set jog_y      30.45
 set rsh_y      31.5
 set park_y     31.9
 set well_y0    33.6
-set mpdn_y     36.0
-set ntap_y     46.6
+set ntap_y     35.0
+set z_y        36.3
+set mpdn_y     38.6
 set landing_y  59.0
-set well_y1    59.2
 set vpf_y      59.6
 set vdd_y0     60.35
+set top_tie_y  61.0
+set well_y1    61.8
 set vdd_y1     63.35
+set well_half  61.6
 
 # Metal4 tracks of the inputs and outputs, offsets from the centre
 array set track {
@@ -351,73 +354,130 @@ property MASKHINTS_EXTBLOCK [join [list [grid [expr {$rsh_x - 14.985}]] [grid [e
     [grid [expr {$rsh_x + 14.985}]] [grid [expr {$rsh_y + 1.9}]]]]
 
 # ---------------------------------------------------------------------------
-#  Source cascodes and source mirror
+#  Source mirror
 # ---------------------------------------------------------------------------
-# MPO0, MPR and MPO1 take 16 gates each in one diffusion between dummy
-# gates on vdd. Each cascode sits under its mirror, its sources joined to
-# the mirror drains by a Metal2 plate across the well tie.
+# MPO0, MPR and MPO1 take 8 gates each in one diffusion between dummy gates
+# on vdd, with the same 20.5 um fingers as MP1 and MP2 in the core. Drains
+# lie in the lower half of the row and sources in the upper half.
 
-set k -1
-foreach net {p0 pr p1} {
-    set colx($net) [expr {$centre + $k * 30.08}]
-    incr k
-}
-
-foreach {name net} {MPOC0 p0 MPRC pr MPOC1 p1} {
-    mos $name sg13_lv_pmos 11 0.5 10 $colx($net) $rowy(source_cascode)
-    columns $name [range 0 10] $bands(source_cascode,s)
-    columns $name [range 1 9] $bands(source_cascode,d)
-    band $name 1 9 $bands(source_cascode,d)
-    rect m2 [expr {$colx($net) - 4.65}] [expr {$rowy(source_cascode) + 0.4}] \
-        [expr {$colx($net) + 4.65}] [expr {$rowy(source) - 0.4}]
-}
-
-# vcp straps on both sides, so that no pad is left alone
-foreach side {-1 1} {
-    hwire m1 [pad_y MPOC0 $side] [expr {[gate_x MPOC0 0] - 0.23}] [expr {[gate_x MPOC1 9] + 0.23}] 0.3
-}
-
-mos SOURCE sg13_lv_pmos 10.25 1.5 50 $centre $rowy(source)
-columns SOURCE [concat 0 [range 1 49] 50] $bands(source,s)
-band SOURCE 0 50 $bands(source,s)
-foreach first {2 18 34} {
-    columns SOURCE [range $first [expr {$first + 14}]] $bands(source,d)
-    band SOURCE $first [expr {$first + 14}] $bands(source,d)
+mos SOURCE sg13_lv_pmos 20.5 1.5 26 $centre $rowy(source)
+columns SOURCE [concat 0 [range 1 25] 26] $bands(source,s)
+band SOURCE 0 26 $bands(source,s)
+foreach first {2 10 18} {
+    columns SOURCE [range $first [expr {$first + 6}]] $bands(source,d)
+    band SOURCE $first [expr {$first + 6}] $bands(source,d)
 }
 end_gate SOURCE 0 0
-end_gate SOURCE 49 50
-strap SOURCE 1 16 1
-strap SOURCE 17 32 1
-strap SOURCE 33 48 1
+end_gate SOURCE 25 26
+strap SOURCE 1 8 1
+strap SOURCE 9 16 1
+strap SOURCE 17 24 1
 
-# vpf joins the source gates over MPR's strap
-hwire m2 $vpf_y [gate_x SOURCE 8] [gate_x SOURCE 41] 0.5
-foreach j {8 41} {
+# vpf joins the output gates over MPR's strap
+hwire m2 $vpf_y [gate_x SOURCE 4] [gate_x SOURCE 21] 0.5
+foreach j {4 21} {
     via 1 [gate_x SOURCE $j] [pad_y SOURCE 1]
     vwire m2 [gate_x SOURCE $j] [pad_y SOURCE 1] $vpf_y 0.42
 }
 
-# Well and its tie between the rows
-rect nwell [expr {$centre - 48.5}] $well_y0 [expr {$centre + 48.5}] $well_y1
-ntap [expr {$centre - 48.0}] [expr {$centre + 48.0}] $ntap_y
+# ---------------------------------------------------------------------------
+#  Source cascodes
+# ---------------------------------------------------------------------------
+# The cascodes sit beside the drain half of the mirror: MPRC and MPOC0 to
+# the left, MPOC1 to the right. Each output cascode has its sources in the
+# low band, joined to its mirror drains by a Metal2 plate, and its drains
+# in the high band, carried above the row to its output. MPRC has its
+# bands the other way round: pr reaches its high band on a Metal3 strip
+# over MPO0 and MPOC0, and its drains go down to the z run.
+
+set colx(pr) [expr {$centre - 42.5}]
+set colx(p0) [expr {$centre - 31.5}]
+set colx(p1) [expr {$centre + 31.5}]
+
+foreach name {MPRC MPOC0 MPOC1} net {pr p0 p1} {
+    mos $name sg13_lv_pmos 11 0.5 10 $colx($net) $rowy(source_cascode)
+}
+
+foreach {name side} {MPOC0 -1 MPOC1 1} {
+    columns $name [range 0 10] $bands(source_cascode,low)
+    columns $name [range 1 9] $bands(source_cascode,high)
+
+    # Drains up past the top strap to the output stack
+    band $name 1 9 {0.4 6.75}
+
+    # Sources to the mirror drains
+    lassign $bands(source_cascode,low) y0 y1
+    set inner [strip_x SOURCE [expr {$side < 0 ? 2 : 24}]]
+    set outer [expr {[strip_x $name [expr {$side < 0 ? 0 : 10}]] + $side * 0.25}]
+    rect m2 $outer [expr {$rowy(source_cascode) + $y0}] $inner [expr {$rowy(source_cascode) + $y1}]
+}
+
+columns MPRC [range 0 10] $bands(source_cascode,high)
+columns MPRC [range 1 9] $bands(source_cascode,low)
+band MPRC 0 10 $bands(source_cascode,high)
+band MPRC 1 9 [list [expr {$z_y - 0.2 - $rowy(source_cascode)}] -0.4]
+
+# pr strip from the MPR drains to the MPRC sources
+set y0 [expr {$rowy(source_cascode) + 0.9}]
+set y1 [expr {$rowy(source_cascode) + 4.5}]
+foreach {name first last} {MPRC 0 10 SOURCE 10 16} {
+    cuts 2 [expr {[strip_x $name $first] - 0.2}] [expr {$y0 + 0.05}] \
+        [expr {[strip_x $name $last] + 0.2}] [expr {$y1 - 0.05}]
+}
+rect m3 [expr {[strip_x MPRC 0] - 0.25}] $y0 [expr {[strip_x SOURCE 16] + 0.25}] $y1
+
+# vcp straps on both sides, so that no pad is left alone, and a Metal2 bus
+# under the mirror from the left pair to MPOC1
+set vcp_y [pad_y MPOC0 -1]
+foreach side {-1 1} {
+    hwire m1 [pad_y MPRC $side] [expr {[gate_x MPRC 0] - 0.23}] [expr {[gate_x MPOC0 9] + 0.23}] 0.3
+    hwire m1 [pad_y MPOC1 $side] [expr {[gate_x MPOC1 0] - 0.23}] [expr {[gate_x MPOC1 9] + 0.23}] 0.3
+}
+hwire m2 $vcp_y [expr {[gate_x MPOC0 0] - 0.2}] [expr {[gate_x MPOC1 9] + 0.2}] 0.4
+foreach name {MPOC0 MPOC1} {
+    foreach j {0 9} {
+        via 1 [gate_x $name $j] $vcp_y
+    }
+}
+
+# Well and its ties below and above the rows, joined at both ends. The
+# upper tie lies under the vdd rail.
+rect nwell [expr {$centre - $well_half}] $well_y0 [expr {$centre + $well_half}] $well_y1
+foreach y [list $ntap_y $top_tie_y] {
+    ntap [expr {$centre - $well_half + 0.5}] [expr {$centre + $well_half - 0.5}] $y
+}
+
+# No cut under the vdd label, whose box Magic would shrink to the metal
+# left beside the cuts.
+foreach {x0 x1} [list [expr {$centre - $well_half + 1.0}] [expr {$centre - 2.5}] \
+        [expr {$centre + 2.5}] [expr {$centre + $well_half - 1.0}]] {
+    cuts 1 $x0 [expr {$top_tie_y - 0.15}] $x1 [expr {$top_tie_y + 0.15}]
+}
+foreach side {-1 1} {
+    vwire m1 [expr {$centre + $side * ($well_half - 0.75)}] $ntap_y $top_tie_y 0.5
+}
 
 # ---------------------------------------------------------------------------
 #  Power-down parks
 # ---------------------------------------------------------------------------
-# MPDN pull the sink cascode sources to vdd from the well beside the source
-# cascodes, MPDP pull the source cascode sources to vss from the channel.
-# The sources of MPDN sit on the well tie, those of MPDP on spurs of the
-# vss rail. Each drain is reached on Metal3.
+# MPDN pull the sink cascode sources to vdd from the ends of the well, MPDP
+# pull the source cascode sources to vss from the channel. The sources of
+# MPDN sit on the lower well tie, those of MPDP on spurs of the vss rail.
+# Each drain is reached on Metal3.
 
-foreach {name dx net} {MPDN0 -45.5 n0 MPDN1 -39.5 n1 MPDN2 39.5 n2 MPDN3 45.5 n3} {
+foreach {name dx net side} {
+    MPDN0  -58.0  n0  -1
+    MPDN1  -52.0  n1   1
+    MPDN2   52.0  n2  -1
+    MPDN3   58.0  n3   1
+} {
     set x [expr {$centre + $dx}]
     set y $mpdn_y
     place $name [unit sg13_lv_pmos w 0.3 l 2 nf 1 viasrc 0 viadrn 0 viagate 0] $x $y
-    set side [expr {$dx < 0 ? -1 : 1}]
     set drain  [tab [expr {$x + $side * 1.19}] $y $side]
     set source [tab [expr {$x - $side * 1.19}] $y [expr {-$side}]]
     stack $drain $y 1 3
-    vwire m1 $source [expr {$y - 0.08}] [expr {$ntap_y - 0.2}] 0.26
+    vwire m1 $source $ntap_y [expr {$y + 0.08}] 0.26
     set parkx($net) $drain
 
     # Gate down to the awake bus on Metal3
@@ -427,32 +487,30 @@ foreach {name dx net} {MPDN0 -45.5 n0 MPDN1 -39.5 n1 MPDN2 39.5 n2 MPDN3 45.5 n3
     via 2 $x $awake_y
 }
 
-# Metal3 from each column's plate up to its park, the outer two by a jog
-foreach {net dx} {n0 -58.0 n1 0 n2 0 n3 58.0} {
+# Metal3 from each column's plate up to its park, the inner two by a jog
+foreach {net dx} {n0 0 n1 -48.0 n2 48.0 n3 0} {
     set x [expr {$dx == 0 ? $parkx($net) : $centre + $dx}]
     set y [expr {$rowy(sink_cascode) - 2.2}]
     via 2 $x $y
-    vwire m3 $x $y [expr {$dx == 0 ? $mpdn_y : $jog_y}] 0.42
+    vwire m3 $x $y $mpdn_y 0.42
     if {$dx != 0} {
-        hwire m3 $jog_y $x $parkx($net) 0.5
-        vwire m3 $parkx($net) $jog_y $mpdn_y 0.42
+        hwire m3 $mpdn_y $x $parkx($net) 0.42
     }
 }
 
 # MPDP, 0.15u/10u with its gate contact cut to 90%
 set mpdp [unit sg13_lv_nmos w 0.15 l 10 nf 1 polycov 90 viasrc 0 viadrn 0 viagate 0]
 foreach {name side net} {MPDP0 -1 p0 MPDP1 1 p1} {
-    set x [expr {$centre + $side * 56.22}]
+    set x [expr {$centre + $side * 38.0}]
     place $name $mpdp $x $park_y
     set drain  [tab [expr {$x - $side * 5.22}] $park_y [expr {-$side}]]
     set source [tab [expr {$x + $side * 5.22}] $park_y $side]
 
-    # Drain up on Metal3 to a Metal2 run from the cascode sources
-    set run_y [expr {$rowy(source_cascode) + 3.9}]
+    # Drain straight up on Metal3 into the cascode source plate
+    set plate_y [expr {$rowy(source_cascode) - 3.0}]
     stack $drain $park_y 1 3
-    vwire m3 $drain $park_y $run_y 0.42
-    via 2 $drain $run_y
-    hwire m2 $run_y $drain [expr {$colx($net) - $side * 4.0}] 1.0
+    vwire m3 $drain $park_y $plate_y 0.42
+    via 2 $drain $plate_y
 
     # Source onto a spur of the vss rail
     stack $source $park_y 1 3
@@ -481,14 +539,14 @@ vwire m1 [expr {$mpdv_x - 1.15}] $sleep_y $park_y 0.3
 via 1 [expr {$mpdv_x - 1.15}] $sleep_y
 
 # Park gate buses across the channel
-hwire m2 $awake_y [expr {$centre - 45.8}] [expr {$centre + 45.8}] 0.4
-hwire m2 $sleep_y [expr {$centre - 56.3}] [expr {$centre + 56.3}] 0.4
+hwire m2 $awake_y [expr {$centre - 58.2}] [expr {$centre + 58.2}] 0.4
+hwire m2 $sleep_y [expr {$centre - 38.2}] [expr {$centre + 38.2}] 0.4
 
 # ---------------------------------------------------------------------------
 #  Rails and star points
 # ---------------------------------------------------------------------------
-# Each mirror's sources collect on a Metal2 band with a Metal3 plate over
-# the whole row, and that plate meets its rail once, at the reference.
+# Each mirror's sources collect on a Metal2 band under a Metal3 plate, and
+# that plate meets its rail once, at the reference.
 
 set x0 [expr {[strip_x SINK 0] - 0.3}]
 set x1 [expr {[strip_x SINK 42] + 0.3}]
@@ -507,46 +565,39 @@ foreach k {-1.5 -0.5 0.5 1.5} {
 }
 
 set x0 [expr {[strip_x SOURCE 0] - 0.3}]
-set x1 [expr {[strip_x SOURCE 50] + 0.3}]
-set y1 [expr {$rowy(source) + 4.6}]
+set x1 [expr {[strip_x SOURCE 26] + 0.3}]
 lassign $bands(source,s) s0 s1
-rect m3 $x0 [expr {$rowy(source) - 5.1}] $x1 $y1
+set y1 [expr {$rowy(source) + $s1}]
 cuts 2 $x0 [expr {$rowy(source) + $s0 + 0.05}] $x1 [expr {$y1 - 0.05}]
 rect m3 [expr {$centre - 1.5}] $y1 [expr {$centre + 1.5}] [expr {$vdd_y1 - 0.2}]
 cuts 2 [expr {$centre - 1.4}] [expr {$vdd_y0 + 0.15}] [expr {$centre + 1.4}] [expr {$vdd_y1 - 0.25}]
 
 rect m2 $left $vdd_y0 $right $vdd_y1
 
-# Well tie up to the source plate between the jumpers
-foreach dx {-43.0 -16.0 16.0 43.0} {
-    set x [expr {$centre + $dx}]
-    stack $x $ntap_y 1 3
-    vwire m3 $x $ntap_y [expr {$rowy(source) - 5.1}] 0.42
-}
-
 # ---------------------------------------------------------------------------
 #  Inputs and outputs on Metal4
 # ---------------------------------------------------------------------------
 
-foreach {net y} [list vp [pad_y SOURCE 1] vpf $vpf_y vcp [pad_y MPOC0 -1] \
+foreach {net y} [list vp [pad_y SOURCE 1] vpf $vpf_y vcp $vcp_y \
         awake $awake_y sleep $sleep_y] {
     set x [expr {$centre + $track($net)}]
     vwire m4 $x [expr {$input_y - 0.25}] [expr {$y + 0.25}] 0.5
     stack $x $input_y 3 4
-    if {$net in {vp vcp}} {
+    if {$net eq "vp"} {
         stack $x $y 1 4
     } else {
         stack $x $y 2 4
     }
 }
 
-# z from the MNRC drains up past the resistor end to the MPRC drains
+# z from the MNRC drains up past the resistor end, then on Metal2 under
+# the source rows to the MPRC drains
 set x  [expr {$centre + $z_x}]
 set y0 [expr {$rowy(sink_cascode) + 2.65}]
-set y1 [expr {$rowy(source_cascode) - 2.7}]
 via 2 $x $y0
-via 2 $x $y1
-vwire m3 $x $y0 $y1 0.42
+via 2 $x $z_y
+vwire m3 $x $y0 $z_y 0.42
+hwire m2 $z_y [expr {[strip_x MPRC 1] - 0.25}] [expr {$x + 0.21}] 0.4
 
 # vnr from the MNR strap down to the bottom edge
 stack $centre [pad_y SINK -1] 1 3
@@ -554,7 +605,7 @@ stack $centre [pad_y SINK -1] 1 3
 foreach {net row} {isnk0 sink_cascode isnk1 sink_cascode isnk2 sink_cascode \
         isnk3 sink_cascode isrc0 source_cascode isrc1 source_cascode} {
     set x [expr {$centre + $track($net)}]
-    set y [expr {$rowy($row) + ($row eq "sink_cascode" ? 2.65 : -2.7)}]
+    set y [expr {$rowy($row) + ($row eq "sink_cascode" ? 2.65 : 6.5)}]
     stack $x $y 2 4
     vwire m4 $x $y $landing_y 0.5
     stack $x $landing_y 3 4

@@ -41,7 +41,7 @@ proc runLog {config bench {run tt} args} {
 }
 
 test optran-voided {a short transient operating point voids every output} -setup {
-    forcedDeck dc 2u dc_optran
+    forcedDeck dc 1u dc_optran
 } -body {
     lassign [runLog tests/cases/dc_optran.toml dc] refused text
     list $refused [regexp -all -line {^iout_ua = void \(unsettled filter nodes\)$} $text] \

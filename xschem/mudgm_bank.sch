@@ -30,9 +30,9 @@ a quarter of the mirror's inversion level, so the sinks hold
 1 % down to 0.35 V} 660 -1040 0 0 0.25 0.25 {}
 T {MPR, MPO0 and MPO1 are 164u/1.5u, 246 um2 for about
 0.25 % mismatch. Their cascodes are 110u/0.5u for a low
-saturation voltage. Each takes 16 fingers of 10.25u, so that
-the drawn source row is half as tall as with 8 and the bank
-stays 64 um tall.} 1720 -1100 0 0 0.25 0.25 {}
+saturation voltage. Each takes 8 fingers of 20.5u like MP1
+and MP2, because the lv PMOS model gives narrower fingers
+more current at the same W/L.} 1720 -1100 0 0 0.25 0.25 {}
 T {Two sources, MPO0 and MPO1 on vpf
 (one MP1 unit each) with cascodes on vcp} 1720 -540 0 0 0.3 0.3 {}
 
@@ -52,7 +52,7 @@ C {iopin.sym} 260 -860 0 0 {name=p14 lab=isrc1}
 C {ipin.sym} 100 -980 0 0 {name=p15 lab=awake}
 C {ipin.sym} 100 -950 0 0 {name=p16 lab=sleep}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -760 0 0 {name=MPR l=1.5u w=164u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -760 0 0 {name=MPR l=1.5u w=164u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -790 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 280 -760 0 0 {name=l2 lab=vp}
 C {lab_pin.sym} 320 -730 0 1 {name=l3 lab=pr}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1400 -400 0 0 {name=l46 lab=vnf}
 C {lab_pin.sym} 1440 -370 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1440 -400 0 1 {name=l48 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -760 0 0 {name=MPO0 l=1.5u w=164u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -760 0 0 {name=MPO0 l=1.5u w=164u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -790 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1740 -760 0 0 {name=l50 lab=vpf}
 C {lab_pin.sym} 1780 -730 0 1 {name=l51 lab=p0}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1740 -640 0 0 {name=l54 lab=vcp}
 C {lab_pin.sym} 1780 -610 0 1 {name=l55 lab=isrc0}
 C {lab_pin.sym} 1780 -640 0 1 {name=l56 lab=vdd}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -760 0 0 {name=MPO1 l=1.5u w=164u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -760 0 0 {name=MPO1 l=1.5u w=164u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -790 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1980 -760 0 0 {name=l58 lab=vpf}
 C {lab_pin.sym} 2020 -730 0 1 {name=l59 lab=p1}

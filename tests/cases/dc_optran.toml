@@ -2,8 +2,10 @@
 #  dc_optran.toml    dc bench on a forced transient operating point
 # ---------------------------------------------------------------------------
 # tests/dc_solution.test writes the deck from bench/dc.sp with ngspice's
-# gmin and source stepping switched off and a 2 us transient in their place,
-# which leaves the gate filters unsettled.
+# gmin and source stepping switched off and a 1 us transient in their place,
+# which leaves the gate filters unsettled. A 2 us transient stopped on
+# "timestep too small" in the starved state once the bank's source mirrors
+# took 8 fingers, and then left no output to void.
 
 include = "signoff/mudgm.limits.toml"
 

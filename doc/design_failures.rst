@@ -380,3 +380,53 @@ MP1 and MP2, and the bank keeps its 64 um height because the source
 cascodes now sit beside the taller mirror row instead of under it. The dc
 bench reads 19.88 uA at tt on the schematic and 20.09 to 20.11 uA with the
 leaves extracted.
+
+27. The top's first routes shorted vdd to vss
+=============================================
+
+The first drawing of the top took the core's right edge from the box of its
+vss label, which covers only 0.4 um at the core's left corner, so the
+channel between the core and the filter was placed inside the core. The
+Metal3 drops of vp, awake and sleep then ran down through the core and the
+start-up, and LVS reported vdd and vss shorted. A trace of the metal
+connectivity of the GDS found the drops. The top now takes every cell edge
+from the leaf's bounding box and uses the label boxes only for the ports.
+
+28. Via stacks under the minimum metal area in the top
+======================================================
+
+The top's first DRC run found 34 pads of Metal2 to Metal4 in its via stacks
+under the minimum area of 0.144 um2 (0.3 um squares) and seven places where
+the vdd shield beside vpf came 0.2 um from the bank's Metal3 pins. The
+middle metals of each stack are now 0.4 um squares, and the tracks between
+the filter and the bank moved 0.3 um towards the filter.
+
+29. Metal1 area and spacing at the bank's gate straps
+=====================================================
+
+The bank's first DRC run failed minimum Metal1 area (M1.d) on the unused
+top gate pads of the source cascodes (0.074 um2) and on a spare pad of
+MPDVNRT, and Metal1 spacing (M1.b) where 0.42 um via pads on the gate
+straps came 0.15 um from the ends of the source strips. The cascode gates
+are now strapped on both sides, the spare pad is widened, and the Metal1
+pads on the straps are 0.3 um wide.
+
+30. The path reader could not measure the bank's rails
+======================================================
+
+tcl/paths.tcl refused the bank's rc extraction, because it held cap_cmim
+devices, and a path from the reference to an output shared the node of
+their common source strip. The reader now skips cap_cmim, and the bank's
+paths in layout/mudgm_bank.paths run from each device's sources to the
+rail's star point, named by its label with the port selector.
+
+31. The forced-fallback test stopped once the top's loads came in
+=================================================================
+
+tests/dc_solution.test forces ngspice's transient fallback in place of the
+dc bench's operating point, to show that the bench voids an unsettled
+point. With the routing loads of the drawn top in spice/mudgm.spice, its
+2 us transient stopped on "timestep too small" in the starved state and
+printed no output to void (tt, schematic leaves); with the estimated loads
+before them it ran. Transients of 1, 1.5, 2.5 and 3 us run to the end and
+are voided. The test now forces 1 us, and its check is unchanged.

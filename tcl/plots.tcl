@@ -10,8 +10,8 @@ source [file join $here trim.tcl]
 cd [file dirname $here]
 
 set config  bench/plots.toml
-set drawn   {mudgm_core mudgm_start mudgm_casbias}
-set origin  "Transistor simulation, core extracted (R and C), start-up and cascode bias extracted (C), filter and bank schematic"
+set drawn   {mudgm_core mudgm_start mudgm_casbias mudgm_filter mudgm_bank}
+set origin  "Transistor simulation, core extracted (R and C), start-up, cascode bias, filter and bank extracted (C)"
 set palette {#1f5fa8 #c0392b #2e8b57 #8e44ad #d35400}
 
 # ---------------------------------------------------------------------------

@@ -4,8 +4,8 @@
 # tests/dc_solution.test writes the deck from bench/dc.sp with ngspice's
 # gmin and source stepping switched off and a 1 us transient in their place,
 # which leaves the gate filters unsettled. A 2 us transient stopped on
-# "timestep too small" in the starved state once the bank's source mirrors
-# took 8 fingers, and then left no output to void.
+# "timestep too small" in the starved state once spice/mudgm.spice took the
+# drawn top's routing loads, and then left no output to void.
 
 include = "signoff/mudgm.limits.toml"
 

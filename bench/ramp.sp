@@ -11,11 +11,11 @@ vsupply supply 0 pwl(0 0 1u 0 {1u + ramp} {vdd})
 vload   load   0 {vdd}
 xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
 
-* Backward Euler at reltol 1e-3. Second-order gear stopped on "timestep too
-* small" at node vdd at slow, at a time that moved with each extraction of
-* the core, while the loop regenerated out of its vcp-high state near 0.8 V
-* of rail; backward Euler at reltol 1e-4 took over 10 minutes there.
-.options method=gear maxord=1 reltol=1e-3
+* Second-order gear at reltol 1e-3. Each integration tried so far stopped on
+* "timestep too small" at node vdd in some netlist, at slow while the loop
+* regenerated out of its vcp-high state near 0.8 V of rail, and at tt near
+* 0.67 V; doc/design_failures.rst notes 25 and 32 list the attempts.
+.options method=gear reltol=1e-3
 
 .control
 let ramp = 10e-3

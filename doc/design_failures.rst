@@ -430,3 +430,22 @@ point. With the routing loads of the drawn top in spice/mudgm.spice, its
 printed no output to void (tt, schematic leaves); with the estimated loads
 before them it ran. Transients of 1, 1.5, 2.5 and 3 us run to the end and
 are voided. The test now forces 1 us, and its check is unchanged.
+
+32. The 10 ms ramp stopped again with the whole generator drawn
+===============================================================
+
+In the clean-clone CI run with all five leaves extracted and the top's
+routing loads, bench/ramp.sp (backward Euler, reltol 1e-3, 2 us maximum
+step) stopped on "timestep too small" at node vdd at tt, 5.55 ms into the
+ramp with the rail near 0.67 V, and at slow at 7.50 ms, and its three rows
+gave no value there; fast passed. Attempts on the same netlists, each run
+at tt and slow with ``signoff sim``: backward Euler with a 1 us step passed
+at tt and stopped at slow at 7.50 ms; backward Euler with a 5 us step
+stopped at both; trapezoidal integration with a 2 us step passed at tt and
+stopped at slow at 4.70 ms; second-order gear at reltol 1e-3 with a 1 us
+step passed at tt and fast and stopped at slow at 7.50 ms. Second-order
+gear at reltol 1e-3 with a 2 us step passed at tt, slow and fast (20.093,
+17.654 and 27.412 uA 50 us after the ramp), and the bench now runs that
+way. The stop at 7.50 ms at slow, where the loop regenerates out of its
+vcp-high state, has now met three integrations, so the bench stays
+sensitive to small changes of the netlist.

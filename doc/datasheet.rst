@@ -69,18 +69,18 @@ The pins are listed below, all referred to VSS.
 
 The conditions of every row are a supply of 1.08 to 1.32 V, 0 to 110 C and
 the trim code of the corner. The corners are tt (1.2 V, 27 C, code 8), slow
-(ss with wcs passives, 1.08 V, 0 C, code 12) and fast (ff with bcs passives,
+(ss with wcs passives, 1.08 V, 0 C, code 11) and fast (ff with bcs passives,
 1.32 V, 110 C, code 4). Each output drives the diode-connected input of its
 consumer and 1 pF of wire, and the supply comes through 10 ohm.
 
 The table below gives each row of the specification, the locked limit and
 the worst value over every output and the three corners. Every figure comes
-from ``signoff run signoff/mudgm.toml`` with the core extracted from its
-layout with wire resistance and capacitance, the start-up and cascode bias
-extracted with capacitance only, and the filter and bank as schematics,
-which the table calls drawn. signoff's report says "met on
-the schematic" for these rows, because the filter and bank have no layout.
-The mismatch rows run 30 fixed-seed samples at each corner.
+from ``signoff run signoff/mudgm.toml`` in the clean-clone CI run with all
+five leaves extracted from their layouts, the core with wire resistance and
+capacitance and the start-up, cascode bias, filter and bank with capacitance
+only, and with the drawn top's routing loads in spice/mudgm.spice (Section
+7), which the table calls drawn. The mismatch rows run 30 fixed-seed
+samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -101,13 +101,13 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - function
      - each output, at the corner
      - 16 to 30 uA
-     - 18.18
+     - 17.65
      - slow
      - drawn
    * - noise
      - each output, .noise, 10 kHz to 10 MHz
      - at most 25 nA rms
-     - 13.92
+     - 13.90
      - fast
      - drawn
    * - trim
@@ -119,37 +119,37 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - supply
      - change over 1.08 to 1.32 V, each output
      - at most 2 %
-     - 1.01
+     - 1.02
      - slow
      - drawn
    * - mismatch_sinks
      - sigma between two sinks
      - at most 1 %
-     - 0.66
+     - 0.59
      - tt
      - drawn
    * - mismatch_sources
      - sigma between the two sources
      - at most 1 %
-     - 0.45
+     - 0.43
      - tt
      - drawn
    * - mismatch_sink_source
      - sigma between a sink and a source
      - at most 1 %
-     - 0.76
+     - 0.80
      - tt
      - drawn
    * - startup
      - error 50 us after a 1 us or 100 us ramp
      - at most 1 %
-     - 0.013
+     - 0.014
      - slow
      - drawn
    * - startup_alive
      - each output 50 us after each ramp
      - at least 16 uA
-     - 18.18
+     - 17.65
      - slow
      - drawn
    * - compliance_sink
@@ -161,7 +161,7 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - compliance_source
      - 0.2 to 0.73 V against 0.5 V, 1.08 V supply
      - at most 1 %
-     - 0.12
+     - 0.13
      - slow
      - drawn
    * - supply_current
@@ -179,14 +179,14 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - filter_tau
      - each gate filter with its gate load
      - at most 10 us
-     - 4.40
+     - 4.43
      - slow
      - drawn
    * - loop_gain
      - core positive-feedback loop, 1 Hz to 10 GHz
      - at most -2 dB
      - -6.19
-     - slow
+     - tt
      - drawn
    * - model_icarus
      - model against transistors, 96 points
@@ -203,13 +203,13 @@ The mismatch rows run 30 fixed-seed samples at each corner.
    * - gm_temperature
      - replica NMOS consumer gm, 0 to 110 C, stretch
      - at most 8 %
-     - 4.00
+     - 4.01
      - slow
      - drawn
    * - psr_1mhz
      - output current per volt of supply at 1 MHz, stretch
      - at most 2 uA/V
-     - 1.32
+     - 1.75
      - fast
      - drawn
 
@@ -234,7 +234,7 @@ from the same run.
    * - startup_ramp_10ms_alive
      - each output 50 us after the 10 ms ramp
      - at least 16 uA
-     - 18.18
+     - 17.65
      - slow
    * - kick_rearm
      - kick edges with the rail inside 1.08 to 1.32 V
@@ -244,11 +244,13 @@ from the same run.
 
 ``make crossings`` (runs/crossings.txt) repeats every bench at ss with bcs
 resistors at 0 C and at ff with wcs, ff with bcs and ss with wcs at 110 C,
-all at 1.08 V and each trimmed at 27 C first (11 min 5 s, core extracted
-with wire resistance). Every binding row is met there, and so is the
-stretch row psr_1mhz (at most 1.78 uA/V, at ss/bcs). ``make mismatch`` (runs/mismatch.txt, schematic) runs 300 samples
-at each corner and gives sigmas of at most 0.61 % between sinks, 0.43 %
-between sources and 0.74 % between a sink and a source.
+all at 1.08 V and each trimmed at 27 C first, on the drawn generator as in
+the table above. Every binding row is met there. The stretch row psr_1mhz
+is met at three crossings (at most 1.92 uA/V, ff with bcs) and missed at
+ss with bcs resistors, at 2.70 uA/V on the sources, which stays open
+(Section 10). ``make mismatch`` (runs/mismatch.txt, drawn generator) runs
+300 samples at each corner and gives sigmas of at most 0.60 % between
+sinks, 0.44 % between sources and 0.74 % between a sink and a source.
 
 4. Trim
 =======
@@ -260,9 +262,9 @@ is high, with under 5 ohm on, so Rs holds 56 minus the code in units. Code 0
 gives the least current and code 15 the most.
 
 The step between neighbouring codes and the range are given below, from the
-trim bench at 27 C (``signoff run``, core, start-up and cascode bias
-extracted). The steps grow towards code 15 because Rs shrinks, and are
-largest where several bits change at once.
+trim bench at 27 C (``signoff run``, every leaf extracted). The steps grow
+towards code 15 because Rs shrinks, and are largest where several bits
+change at once.
 
 .. list-table::
    :header-rows: 1
@@ -297,9 +299,8 @@ The code is chosen on each die at 27 C as the one whose outputs lie nearest
 20 uA (tcl/trim.tcl). The picked codes run from 4 to 11 over the corners
 and the crossings of runs/crossings.txt, so at least four codes remain at
 either end. With a step under 3.5 %, the trimmed current lies within
-1.75 % of 20 uA before mismatch. At slow the bench picks code 11 where the
-locked corner holds code 12, which stays open in signoff/pending
-(trim_code_slow, Section 10).
+1.75 % of 20 uA before mismatch. The picked codes are those of the locked
+corners.
 
 A fuse register holds the trim pins at 0 through reset and loads the code
 once the supply is up. bench/trimload.sp steps the code while the generator
@@ -307,7 +308,7 @@ runs, from 0 to 8, 0 to 15 and 15 to 0 through 1 ns edges and the pins'
 1 kohm, and rows of the project's own judge each output 50 us after the
 step and its lowest current during it. In ``signoff run`` every output is
 within 0.0007 % of its final value 50 us after the step at every corner,
-and its lowest current during the step is at least 0.968 times the lower
+and its lowest current during the step is at least 0.969 times the lower
 settled current (0 to 15 at fast), so no step passes through the dead
 state.
 
@@ -401,9 +402,7 @@ linear edge. Every pin is held at the middle of its compliance range (0.6 V
 for a sink, 0.465 V for a source), and the supply current is the average
 of a transient over 40 us with PD high. Each figure is the worst over every
 output, corner and edge, from ``signoff run signoff/mudgm.toml`` in the
-clean-clone CI run, with the core extracted with wire resistance and
-capacitance, the start-up and cascode bias with capacitance and the filter
-and bank schematic.
+clean-clone CI run, with every leaf extracted as in Section 3.
 
 .. list-table::
    :header-rows: 1
@@ -417,17 +416,17 @@ and bank schematic.
    * - pd_supply
      - supply current with PD high, tt and slow
      - at most 1 uA
-     - 0.246
+     - 0.245
      - tt
    * - pd_supply_fast
      - supply current with PD high, fast
      - at most 15 uA
-     - 9.73
+     - 9.72
      - fast
    * - pd_output
      - each output with PD high
      - at most 10 nA
-     - 4.08
+     - 3.97
      - fast
    * - pd_off
      - each output from 20 us after PD rises, against its value before
@@ -437,53 +436,53 @@ and bank schematic.
    * - pd_wake
      - error 50 us after PD falls
      - at most 1 %
-     - 0.018
+     - 0.019
      - slow
    * - pd_wake_alive
      - each output 50 us after PD falls
      - at least 16 uA
-     - 18.20
+     - 17.67
      - slow
    * - pd_ramp_wake
      - error 50 us after the later of the PD fall and the end of a 1 us or
        100 us ramp, PD high from 0 V
      - at most 1 %
-     - 0.018
+     - 0.019
      - slow
    * - pd_ramp_alive
      - each output at that time
      - at least 16 uA
-     - 18.20
+     - 17.67
      - slow
    * - pd_brownout_supply
      - supply current with PD high after a brown-out to 0.5 V, tt and slow
      - at most 1 uA
-     - 0.246
+     - 0.245
      - tt
    * - pd_brownout_supply_fast
      - the same at fast
      - at most 15 uA
-     - 9.73
+     - 9.72
      - fast
    * - pd_brownout_output
      - each output with PD high after the brown-out
      - at most 10 nA
-     - 4.08
+     - 3.97
      - fast
    * - pd_brownout_wake
      - error 50 us after PD falls, after the brown-out
      - at most 1 %
-     - 0.018
+     - 0.019
      - slow
    * - pd_brownout_alive
      - each output at that time
      - at least 16 uA
-     - 18.20
+     - 17.67
      - slow
 
 Every locked row of Section 3 runs with PD low through 1 kohm. The worst
-output with PD high is a source at fast (4.08 nA), and a sink passes at
-most 0.09 nA there.
+output with PD high is a source at fast (3.97 nA), and a sink passes at
+most 0.07 nA there.
 
 When PD falls, the parked state is the zero-current state of a supply
 ramp, so the start-up brings the generator up as after a ramp. The plot
@@ -549,13 +548,13 @@ would pass its mirror's leakage from its pin instead.
 
 The park contest is hardest slow and hot, which no CI corner holds, so
 ``make crossings`` also runs the power-down, ramp and brown-out benches at
-ss with wcs passives, 1.08 V and 110 C at code 12 (runs/crossings.txt).
-There the supply current with PD high is 1.82 uA after PD rises and after
-a brown-out to 0.5 V, which tcl/crossings.tcl holds to the hot floor of
-15 uA because the 1 uA limit of tt and slow does not hold at 110 C. Each
-output with PD high is at most 2.36 nA, and every output wakes within
-0.0006 % after PD falls, after a 1 us ramp with PD high and after the
-brown-out.
+ss with wcs passives, 1.08 V and 110 C at code 11 (runs/crossings.txt,
+drawn generator). There the supply current with PD high is 1.82 uA after PD
+rises and after a brown-out to 0.5 V, which tcl/crossings.tcl holds to the
+hot floor of 15 uA because the 1 uA limit of tt and slow does not hold at
+110 C. Each output with PD high is at most 2.35 nA, and every output wakes
+within 0.0006 % after PD falls, after a 1 us ramp with PD high and after
+the brown-out.
 
 6. Application
 ==============
@@ -591,16 +590,23 @@ remove most of the core's noise above 100 kHz (doc/plot_noise.png).
 7. Layout
 =========
 
-The core, start-up and cascode bias are drawn, each by one Magic Tcl script
-under layout/ that places the kit's PCells. Each is clean in the kit's DRC
-and matches its schematic in LVS through signoff, whose DRC also runs the
-kit's latch-up rule (LU.b) and wide-line spacing rules. The rows of
-signoff/mudgm.toml run with the core extracted with wire resistance and
-capacitance, and the start-up and cascode bias with capacitance only, since
-only the core carries a DC current through its wiring that sets a figure.
-The filter and bank are schematics with estimated wire loads. The drawn
-cells are listed below; each area is signoff's figure and each wiring
-capacitance the sum of the capacitors in the cell's extraction.
+The generator is drawn as one macro, mudgm, of 245.0 um by 196.96 um
+(48,255 um2, signoff's figure, against a budget of 50,000 um2). Each of the
+five leaves is drawn by one Magic Tcl script under layout/ that places the
+kit's PCells, and layout/mudgm.tcl places the five as they were written and
+draws the routing, the supply straps and the pins. Every cell and the macro
+are clean in the kit's DRC and match their schematics in LVS through
+signoff, whose DRC also runs the kit's latch-up rule (LU.b) and wide-line
+spacing rules. The rows of signoff/mudgm.toml run with the five leaves
+extracted, the core with wire resistance and capacitance and the others with
+capacitance only, since only the core carries a DC current through its
+wiring that sets a figure, and with the top's routing loads in
+spice/mudgm.spice. signoff/mudgm_top.toml extracts the whole macro flat
+with its routing, runs the noise row on it (13.83 nA at fast, against
+13.90 nA in signoff/mudgm.toml) and judges its LEF abstract. The cells are
+listed below; each area is signoff's figure and each wiring capacitance the
+sum of the capacitors in the cell's extraction, from the clean-clone CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -622,6 +628,186 @@ capacitance the sum of the capacitors in the cell's extraction.
      - 699 um2
      - 46 fF
      - doc/mudgm_casbias.png
+   * - mudgm_filter
+     - 15,408 um2
+     - 357 fF
+     - doc/mudgm_filter.png
+   * - mudgm_bank
+     - 11,869 um2
+     - 1,273 fF
+     - doc/mudgm_bank.png
+   * - mudgm
+     - 48,255 um2
+     - 2,911 fF (flat)
+     - doc/mudgm.png
+
+The core column sits at the left, with the start-up and the cascode bias
+above the core. The filter (88.4 um by 174.3 um) sits in the middle and the
+bank (185.46 um by 64.0 um as drawn) at the right, turned by 90 degrees so
+that its inputs face the filter and its outputs lie on the macro's right
+edge. VSS runs along the bottom edge and VDD along the top as straps of
+3.5 um on Metal4, Metal5, TopMetal1 and TopMetal2 joined by cut fields. The
+leaves' rails join the straps on Metal3 and Metal4, and the core column's
+supplies reach them on Metal5 trunks over the cells, which use no metal
+above Metal3. vp and vcp run on Metal4 above the core column and over the
+filter between vdd shields, vp comes down to the filter between vdd shields
+on Metal3, and between the filter and the bank vpf runs between vdd
+shields and vnf and vnr between vss shields. The pins are placed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 54
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position (um, along the edge)
+   * - VDD
+     - top
+     - TopMetal2
+     - the whole edge, 3.5 um deep
+   * - VSS
+     - bottom
+     - TopMetal2
+     - the whole edge, 3.5 um deep
+   * - PD
+     - top
+     - Metal3
+     - x 28.85 to 29.15
+   * - TRIM[3:0]
+     - bottom
+     - Metal2
+     - x 59.88, 48.48, 37.08 and 25.68 (TRIM0 to TRIM3), 0.6 um wide
+   * - ISNK[3:0]
+     - right
+     - Metal3
+     - y 164.23, 136.23, 60.23 and 32.23 (ISNK0 to ISNK3), 1 um wide
+   * - ISRC[1:0]
+     - right
+     - Metal3
+     - y 128.31 and 68.15 (ISRC0, ISRC1), 1 um wide
+
+The filter's top plates (TopMetal1) carry vpf and vnf and the bank's carry
+vcp, so a chip's top-metal straps over them would couple their noise into
+the filtered gates. TopMetal2 strips on the return rail cover the MIM
+groups: four of 18.1 um in the filter (vdd over the vpf column, vss over
+the vnf column) and four of 28.75 um on vdd over the bank's vcp MIMs, 5 um
+apart for the wide-line rule TM2.bR. The LEF abstract (build/lef/mudgm.lef,
+written by layout/mudgm.tcl from Magic's ``lef write -hide``) obstructs
+Metal4 to TopMetal1 over the whole macro and TopMetal2 over everything
+between the two supply pins, and Metal1 to Metal3 everywhere but the pins'
+access; signoff's lef check passes on it (size, pins on their own nets,
+all metal covered).
+
+spice/mudgm.spice keeps a load on each net between the leaves, because
+signoff/mudgm.toml simulates the top as SPICE over the five extracted
+leaves. Each load is the capacitance that the top's own routing adds, to
+VDD and to VSS, from ``make wireload`` (runs/wireload.txt): signoff's flat
+extraction of the macro less each leaf's own extraction (tcl/wireload.tcl).
+The figures are listed below. Coupling between two signal nets is left
+out of the loads (6.3 fF on vp and 24 fF on each of awake and sleep).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Net
+     - To VDD
+     - To VSS
+     - Route
+   * - vp
+     - 40.6 fF
+     - 8.3 fF
+     - core to start-up, filter and bank, vdd shields
+   * - vcp
+     - 26.5 fF
+     - 12.0 fF
+     - core column to the bank, vdd shields
+   * - vpf
+     - 18.8 fF
+     - 1.9 fF
+     - filter to bank, vdd shields
+   * - vnf
+     - 0.9 fF
+     - 17.2 fF
+     - filter to bank, vss shields
+   * - vnr
+     - 0.2 fF
+     - 8.2 fF
+     - bank to filter, vss shields
+   * - vn
+     - 1.1 fF
+     - 4.4 fF
+     - core to start-up and cascode bias
+   * - awake
+     - 25.4 fF
+     - 15.1 fF
+     - start-up to every leaf
+   * - sleep
+     - 9.1 fF
+     - 22.4 fF
+     - start-up to core, filter and bank
+
+The filter holds its eight MIMs in two columns of four, 0.6 um apart so
+that each column's Metal5 plates merge, vpf on the left over vdd and vnf on
+the right over vss. RP (in an n-well on vdd) and RN run under the columns,
+and the parks sit under them too. The bank holds, from bottom to top, its
+inputs, the sink mirror as one diffusion (dummy, MO0, MO1, MNR, MO2, MO3,
+dummy), the vss rail over a substrate tie, the sink cascodes each over its
+mirror device, a channel with RSH (four 28.75 um segments joined in metal),
+the sink-side parks and the awake and sleep buses, and the source mirror as
+one diffusion (dummy, MPO0, MPR, MPO1, dummy) with its cascodes beside its
+drain half, under the vdd rail. MPR, MPO0 and MPO1 have 8 fingers of
+20.5 um, as MP1 and MP2 in the core, because the lv PMOS model gives
+narrower fingers more current at the same W/L (doc/design_failures.rst
+note 26). The three vcp MIMs lie over the device rows on one Metal5 plate
+on vdd.
+
+Each mirror's sources collect on a Metal2 band under a Metal3 plate over
+the whole row, with a Via1 array on every source strip, and the plate meets
+its rail once, at the reference. The resistance from each device's sources
+to that star point is read from Magic's resistance extraction by
+``make paths`` (layout/mudgm_bank.paths, runs/paths.txt), and the drop is
+that resistance at 20 uA. The largest difference between a reference and
+one of its outputs is 6.8 uV, under the 20 uV allowed to a rail that
+carries output current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Device
+     - To star point
+     - Drop at 20 uA
+     - Against its reference
+   * - MNR
+     - 0.361 ohm
+     - 7.2 uV
+     - reference
+   * - MO0
+     - 0.702 ohm
+     - 14.0 uV
+     - 6.8 uV
+   * - MO1, MO2
+     - 0.496 ohm
+     - 9.9 uV
+     - 2.7 uV
+   * - MO3
+     - 0.662 ohm
+     - 13.2 uV
+     - 6.0 uV
+   * - MPR
+     - 0.619 ohm
+     - 12.4 uV
+     - reference
+   * - MPO0
+     - 0.668 ohm
+     - 13.4 uV
+     - 1.0 uV
+   * - MPO1
+     - 0.633 ohm
+     - 12.7 uV
+     - 0.3 uV
 
 The core (76.2 um by 111.1 um) is drawn from the bottom up as the trim
 switches, the two rows of Rs, the K = 4 pair in two rows, the NMOS
@@ -862,21 +1048,17 @@ The items below stay open in signoff/pending with their reasons.
    * - Item
      - Reason
    * - sink_source_offset
-     - The mean sink to source offset of 300 samples is -0.12 % at tt,
-       -0.64 % at slow and +0.43 % at fast (``make mismatch``, schematic),
+     - The mean sink to source offset of 300 samples is -0.08 % at tt,
+       -0.59 % at slow and +0.45 % at fast (``make mismatch``, drawn
+       generator),
        against 0.3 % at every corner. Three recorded attempts are in
        doc/design_failures.rst note 10. The sink output resistance would
        have to double. The locked row mismatch_sink_source (sigma) is met.
-   * - trim_code_slow
-     - The trim bench picks code 11 at slow on the redrawn core (sinks
-       19.72 uA, sources 19.83 uA at 27 C; code 12 gives 20.32 and
-       20.43 uA), where the locked corner holds code 12, which the core
-       drawn before the redraw picked through its resistive taps. Row
-       function at slow is met at both codes (17.65 uA at 11 and 18.18 uA
-       at 12, ``signoff sim dc --corner slow --at trim=N``).
-   * - cell_mudgm_filter, cell_mudgm_bank, cell_mudgm_top
-     - The filter, the bank and the top level are not drawn yet; their
-       locked limits files are in no configuration until they are (review
-       R5-6 to R5-8).
+   * - psr_1mhz_slow_bcs
+     - The stretch row psr_1mhz gives 2.70 uA/V on the sources at ss with
+       bcs passives, 0 C, 1.08 V and code 4 (``make crossings``), against
+       2 uA/V. The drawn filter couples vpf to vss and vnf (18.5 and
+       9.8 fF), which adds 0.76 uA/V there (doc/design_failures.rst note
+       33). The CI corners meet the row.
    * - variant_mudgm_hv
      - The 3.3 V variant is not built yet (review R6-1 to R6-3).

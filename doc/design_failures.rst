@@ -449,3 +449,24 @@ gear at reltol 1e-3 with a 2 us step passed at tt, slow and fast (20.093,
 way. The stop at 7.50 ms at slow, where the loop regenerates out of its
 vcp-high state, has now met three integrations, so the bench stays
 sensitive to small changes of the netlist.
+
+33. Supply rejection at the ss/bcs crossing with the filter drawn
+=================================================================
+
+``make crossings`` on the whole drawn generator gives 2.70 uA/V of source
+current per volt of supply at 1 MHz at ss with bcs passives, 0 C and
+1.08 V (code 4), against the stretch limit of 2 uA/V and 1.78 uA/V with the
+filter and bank schematic. ``signoff sim`` of the psr bench there, with
+one leaf extracted at a time and the others schematic, gives 1.62 uA/V with
+none extracted, 1.77 with the core, 1.78 with the bank and 2.38 with the
+filter. The source mirrors' gate vpf must follow VDD through its 10.6 pF of
+MIM, and any capacitance from vpf to another node divides that. The
+filter's extraction holds 18.5 fF from vpf to vss and 9.8 fF from vpf to
+vnf, from the vpf track that crosses the vnf column along the bottom band
+and from the facing edges of the two columns' plates; on the schematic,
+18.5 fF from vpf to vss alone raises the figure from 1.62 to 2.07 uA/V and
+9.8 fF from vpf to vnf to 1.86 uA/V. Moving the routing loads of vp, vcp
+and vpf from VSS to VDD lowers it only to 2.60 uA/V. The fix is in the
+filter's drawing (a vdd-shielded vpf crossing and a vdd guard between the
+columns) and is not made yet, so the crossing stands in signoff/pending.
+The CI corners meet the row (at most 1.75 uA/V, at fast).

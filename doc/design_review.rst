@@ -20,8 +20,10 @@ unless a row says otherwise. A fifth round (R5) read the drawn core against
 the kit's sheet and via resistances, and the plan of the power-down mode and
 of the whole generator drawn. R5 outcomes are from the redrawn core
 extracted with wire resistance and capacitance, the start-up and cascode
-bias with capacitance only, and the filter and bank schematic. R5-4 to R5-9
-belong to parts not built yet and are listed in signoff/pending.
+bias with capacitance only, and the filter and bank schematic, except
+R5-6 to R5-8, whose outcomes are from the whole generator drawn: every leaf
+extracted in signoff/mudgm.toml with the top's routing loads, and the macro
+extracted flat in signoff/mudgm_top.toml, in the clean-clone CI run.
 
 1. Findings
 ===========
@@ -302,38 +304,55 @@ The table below holds one row for each finding.
        from vp, MPDVN and MPDG (2u/0.13u) 421 uA from vn and 307 uA from g
        at ss, 1.08 V and 110 C (single-transistor operating points, not
        recorded in runs/), 11 times or more the core's
-       27.5 uA at code 12. The start-up's kick and sense pull-down are
-       held off. ``make crossings`` runs the power-down, 1 us ramp and
-       brown-out benches at slow_hot with code 12.
+       27.5 uA at code 12 (26.8 uA at code 11). The start-up's kick and
+       sense pull-down are held off. ``make crossings`` runs the
+       power-down, 1 us ramp and brown-out benches at slow_hot with the
+       slow corner's code, 11.
      - Rows pd_off, pd_wake, pd_ramp_wake and pd_brownout_wake at every
-       corner, and the slow_hot crossing (runs/crossings.txt): every output
-       is under 0.015 % of its value 20 us after PD rises and within
-       0.018 % 50 us after PD falls, after a ramp with PD high and after a
-       brown-out. At slow_hot with code 12 the supply current with PD high
-       is 1.82 uA and every wake row is met.
+       corner on the whole drawn generator, and the slow_hot crossing
+       (runs/crossings.txt, drawn generator): every output is under
+       0.015 % of its value 20 us after PD rises and within 0.019 % 50 us
+       after PD falls, after a ramp with PD high and after a brown-out. At
+       slow_hot with code 11 the supply current with PD high is 1.82 uA and
+       every wake row is met.
    * - R5-6
      - The bank does not fit its 9,000 um2 budget beside its MIMs.
      - minor
-     - Planned: the vcp MIMs over the bank's device rows, the bank at about
-       10,000 um2.
-     - Not built yet; belongs to the drawing of the bank and the top and
-       stands in signoff/pending (cell_mudgm_bank, review_R5_6).
+     - The vcp MIMs lie over the bank's device rows on one Metal5 plate on
+       vdd. The bank is 185.46 um by 64.0 um, turned by 90 degrees in the
+       macro, and its source cascodes sit beside the source mirror row so
+       that the 8-finger mirrors keep that height.
+     - signoff's areas: the bank 11,869 um2 (signoff/mudgm_bank.toml) and
+       the macro 48,255 um2, 245.0 um by 196.96 um
+       (signoff/mudgm_top.toml), against 50,000 um2. The filter takes
+       15,408 um2. Both configurations pass.
    * - R5-7
      - The MIM top plates face a chip's top metal, which could couple its
        noise into the filtered gates.
      - serious
-     - Planned: the top's LEF obstructs every routing layer up to TopMetal2,
-       and TopMetal2 strips on the return rail cover the MIM groups.
-     - Not built yet; belongs to the drawing of the top and stands in
-       signoff/pending (cell_mudgm_top, review_R5_7).
+     - TopMetal2 strips on the return rail over every MIM group (four of
+       18.1 um in the filter, vdd over vpf and vss over vnf, and four of
+       28.75 um on vdd over the bank's vcp MIMs), and a LEF abstract that
+       obstructs Metal4 to TopMetal1 over the whole macro and TopMetal2
+       between the supply pins. The MIMs are not flipped.
+     - signoff's lef check on build/lef/mudgm.lef: 3 of 3 items (size, 13
+       pins, no metal outside a PIN or OBS). DRC clean with the strips,
+       TM2.bR included. The noise row on the whole macro extracted flat:
+       13.83 nA at fast. A strap that a chip might add is not simulated;
+       the abstract forbids it.
    * - R5-8
      - The drawn top would leave the rows without routing loads and without
        IR drop in the bank's rails.
      - serious
-     - Planned: the top's extracted loads in spice/mudgm.spice, and each
-       rail carrying output current under 20 uV.
-     - Not built yet; belongs to the drawing of the bank and the top and
-       stands in signoff/pending (cell_mudgm_top, review_R5_8).
+     - spice/mudgm.spice carries the capacitance that the top's routing adds
+       to each net, to VDD and to VSS, from ``make wireload``
+       (runs/wireload.txt), for example 40.6 fF from vp to VDD. Each mirror
+       of the bank meets its rail at one point, the reference.
+     - Every row of signoff/mudgm.toml with the five leaves extracted and
+       those loads: met at tt, slow and fast (README Section 3). Rail drops
+       from ``make paths`` (runs/paths.txt, Magic's resistance extraction):
+       at most 6.8 uV between MNR and a sink mirror and 1.0 uV between MPR
+       and a source mirror at 20 uA, under 20 uV.
    * - R5-9
      - A 1 uA power-down supply current is out of reach at fast, where the
        lv NMOS leakage sets a floor of about 10 uA.

@@ -9,14 +9,16 @@ mudgm error budget
 
 The budget splits noise, accuracy after trim and supply sensitivity among
 the blocks. Core, noise and temperature figures come from ``make budget``
-(runs/budget.txt) on the schematic netlists. Row figures come from
-``signoff run signoff/mudgm.toml`` and ``make crossings``
-(runs/crossings.txt), with the core, start-up and cascode bias extracted and
-the filter and bank schematic. Slow is ss with wcs passives at 0 C and fast
-is ff with bcs passives at 110 C. In ``make budget`` slow and fast run at the
-codes that the trim bench picks at 27 C on the core extracted with wire
-resistance (11 and 4) unless code 8 is stated, and the locked corners of
-``signoff run`` hold 12 and 4.
+(runs/budget.txt) on the schematic netlists. Row figures come from the
+clean-clone CI run of ``signoff run signoff/mudgm.toml`` and the
+``make crossings`` run made before the filter, the bank and the top were
+drawn, with the core, start-up and cascode bias extracted, the filter and
+bank schematic and the slow corner at code 12; they were not renewed here.
+The rows of the whole drawn generator are in the datasheet's Section 3.
+Slow is ss with wcs passives at 0 C and fast is ff with bcs passives at
+110 C. In ``make budget`` slow and fast run at the codes that the trim bench
+picks at 27 C on the core extracted with wire resistance (11 and 4) unless
+code 8 is stated.
 
 1. Core operating point
 =======================

@@ -13,21 +13,25 @@ surround it.
 
 ## 1 Block diagram
 
-Arrows point from the block that drives a net to the blocks that use it.
+The diagram follows the drawn macro: the core column on the left, the filter
+in the middle and the bank on the right, with VDD along the top edge and VSS
+along the bottom. Arrows point from the block that drives a net to the
+blocks that use it.
 
 ```
-                    VDD
-  TRIM[3:0] ---> +-----------+  vp                  +-----------+  vpf  +-----------+
-                 |   core    |--------------------->|  filter   |------>|           |--> ISRC[1:0]
-  +-------+  vn  | beta mult |                      | rhigh,MIM |  vnf  |   bank    |
-  | start |----->| K=4, Rs   |                      |           |------>| sink ref  |--> ISNK[3:0]
-  +-------+      +-----------+                      +-----------+       | 4 sinks   |
-   ^ vp  | vcp      ^ vcp  | vn                           ^ vnr         | 2 sources |
-   |     v          |      v                              +-------------|           |
-   |            +-----------+                                           |           |
-   +------------|  casbias  |------------------ vcp ------------------->|           |
-                +-----------+                                           +-----------+
-                    VSS
+        PD                          VDD (top edge)
+        |
+  +-----v----+------------+   vp, vcp   +-----------+          +-----------+
+  |  start   |  casbias   |----------------------------------->|           |--> ISNK0
+  |          |            |   (over the filter, vdd shields)   |           |--> ISNK1
+  +--vn,vcp--+--vn, vcp---+             |           |   vpf    |   bank    |--> ISRC0
+  |                       |     vp      |  filter   |--------->| sink ref, |
+  |         core          |------------>| rhigh,MIM |   vnf    | 4 sinks,  |
+  |      beta mult        |             |           |--------->| 2 sources |--> ISRC1
+  |       K=4, Rs         |             |           |   vnr    |           |--> ISNK2
+  |                       |             |           |<---------|           |--> ISNK3
+  +-----------------------+             +-----------+          +-----------+
+       TRIM[3:0]                            VSS (bottom edge)
 ```
 
 The core is a cascoded PMOS 1:1 mirror over an NMOS pair (MN1 and four MN2
@@ -44,77 +48,76 @@ bias current stops (doc/datasheet.rst Section 5).
 
 The generator has the following pins, all referred to VSS.
 
-| Pin       | Direction | Description                                         |
-|-----------|-----------|-----------------------------------------------------|
-| VDD       | supply    | 1.08 to 1.32 V analog rail                          |
-| VSS       | supply    | ground and substrate                                |
-| PD        | input     | power-down, CMOS levels on VDD, high turns every output and branch off |
-| TRIM[3:0] | input     | static trim code, CMOS levels on VDD, code 8 is mid |
-| ISNK[3:0] | output    | 20 uA sinks, current flows into the pin             |
-| ISRC[1:0] | output    | 20 uA sources, current flows out of the pin         |
+| Pin       | Direction | Edge, layer         | Description                                         |
+|-----------|-----------|---------------------|-----------------------------------------------------|
+| VDD       | supply    | top, TopMetal2      | 1.08 to 1.32 V analog rail                          |
+| VSS       | supply    | bottom, TopMetal2   | ground and substrate                                |
+| PD        | input     | top, Metal3         | power-down, CMOS levels on VDD, high turns every output and branch off |
+| TRIM[3:0] | input     | bottom, Metal2      | static trim code, CMOS levels on VDD, code 8 is mid |
+| ISNK[3:0] | output    | right, Metal3       | 20 uA sinks, current flows into the pin             |
+| ISRC[1:0] | output    | right, Metal3       | 20 uA sources, current flows out of the pin         |
 
 Each code step raises the output current by 1.98 to 3.04 %, and the range
 is 0.832 to 1.206 times the code-8 current (trim bench at the typical
-corner, core, start-up and cascode bias extracted). doc/datasheet.rst is the
+corner, every leaf extracted). doc/datasheet.rst is the
 datasheet, with the trim, the application, the layout and the model.
 
 ## 3 Results
 
 The table below is from `signoff run signoff/mudgm.toml` in `.ci/run` on a
-clean clone, which took 16 min 7 s for all four configurations, at the locked
-corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 12) and
-fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with the core extracted
-from its layout with wire resistance and capacitance, the start-up and
-cascode bias with capacitance only, and the filter and bank as schematics,
-which the Netlist column calls drawn.
-signoff's own report says "met on the schematic" for these rows, because two
-of the five leaves have no layout. Worst is the worst value over every
-output, corner, ramp, PD edge and code step. The rows below the locked ones
-are the project's own, beyond the locked limits.
+clean clone, which took CI_TIME for all seven configurations, at the locked
+corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 11) and
+fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with all five leaves
+extracted from their layouts, the core with wire resistance and capacitance
+and the start-up, cascode bias, filter and bank with capacitance only, and
+with the top's routing loads in spice/mudgm.spice, which the Netlist column
+calls drawn. Worst is the worst value over every output, corner, ramp, PD
+edge and code step. The rows below the locked ones are the project's own,
+beyond the locked limits.
 
 | Row                     | Limit            | Worst    | Corner      | Netlist   | Status                 |
 |-------------------------|------------------|----------|-------------|-----------|------------------------|
 | function_tt             | 19.2 to 20.8 uA  | 20.11    | tt          | drawn     | met                    |
-| function                | 16 to 30 uA      | 18.18    | slow        | drawn     | met                    |
-| noise                   | at most 25 nA    | 13.92    | fast        | drawn     | met                    |
+| function                | 16 to 30 uA      | 17.65    | slow        | drawn     | met                    |
+| noise                   | at most 25 nA    | 13.90    | fast        | drawn     | met                    |
 | trim                    | 19.2 to 20.8 uA  | 19.72    | slow, 27 C  | drawn     | met                    |
-| supply                  | at most 2 %      | 1.01     | slow        | drawn     | met                    |
-| mismatch_sinks          | at most 1 %      | 0.66     | tt, 30 runs | drawn     | met                    |
-| mismatch_sources        | at most 1 %      | 0.45     | tt, 30 runs | drawn     | met                    |
-| mismatch_sink_source    | at most 1 %      | 0.76     | tt, 30 runs | drawn     | met                    |
-| startup                 | at most 1 %      | 0.013    | slow        | drawn     | met                    |
-| startup_alive           | at least 16 uA   | 18.18    | slow        | drawn     | met                    |
+| supply                  | at most 2 %      | 1.02     | slow        | drawn     | met                    |
+| mismatch_sinks          | at most 1 %      | 0.59     | tt, 30 runs | drawn     | met                    |
+| mismatch_sources        | at most 1 %      | 0.43     | tt, 30 runs | drawn     | met                    |
+| mismatch_sink_source    | at most 1 %      | 0.80     | tt, 30 runs | drawn     | met                    |
+| startup                 | at most 1 %      | 0.014    | slow        | drawn     | met                    |
+| startup_alive           | at least 16 uA   | 17.65    | slow        | drawn     | met                    |
 | compliance_sink         | at most 1 %      | 0.73     | fast        | drawn     | met                    |
-| compliance_source       | at most 1 %      | 0.12     | slow        | drawn     | met                    |
+| compliance_source       | at most 1 %      | 0.13     | slow        | drawn     | met                    |
 | supply_current          | at most 100 uA   | 64.3     | tt          | drawn     | met                    |
 | startup_idle            | at most 1 uA     | 0.35     | fast        | drawn     | met                    |
-| filter_tau              | at most 10 us    | 4.40     | slow        | drawn     | met                    |
-| loop_gain               | at most -2 dB    | -6.19    | slow        | drawn     | met                    |
+| filter_tau              | at most 10 us    | 4.43     | slow        | drawn     | met                    |
+| loop_gain               | at most -2 dB    | -6.19    | tt          | drawn     | met                    |
 | model_icarus            | at most 2 %      | 1.09     | fast        | drawn     | met                    |
 | model_verilator         | at most 2 %      | 1.09     | fast        | drawn     | met                    |
-| gm_temperature          | at most 8 %      | 4.00     | slow, 27 C  | drawn     | met (stretch)          |
-| psr_1mhz                | at most 2 uA/V   | 1.32     | fast        | drawn     | met (stretch)          |
+| gm_temperature          | at most 8 %      | 4.01     | slow, 27 C  | drawn     | met (stretch)          |
+| psr_1mhz                | at most 2 uA/V   | 1.75     | fast        | drawn     | met (stretch)          |
 | startup_ramp_10ms       | at most 1 %      | 0        | every       | drawn     | met                    |
-| startup_ramp_10ms_alive | at least 16 uA   | 18.18    | slow        | drawn     | met                    |
+| startup_ramp_10ms_alive | at least 16 uA   | 17.65    | slow        | drawn     | met                    |
 | kick_rearm              | at most 0 edges  | 0        | every       | drawn     | met                    |
-| pd_supply               | at most 1 uA     | 0.246    | tt          | drawn     | met                    |
-| pd_supply_fast          | at most 15 uA    | 9.73     | fast        | drawn     | met                    |
-| pd_output               | at most 10 nA    | 4.08     | fast        | drawn     | met                    |
+| pd_supply               | at most 1 uA     | 0.245    | tt          | drawn     | met                    |
+| pd_supply_fast          | at most 15 uA    | 9.72     | fast        | drawn     | met                    |
+| pd_output               | at most 10 nA    | 3.97     | fast        | drawn     | met                    |
 | pd_off                  | at most 1 %      | 0.015    | fast        | drawn     | met                    |
-| pd_wake                 | at most 1 %      | 0.018    | slow        | drawn     | met                    |
-| pd_wake_alive           | at least 16 uA   | 18.20    | slow        | drawn     | met                    |
-| pd_ramp_wake            | at most 1 %      | 0.018    | slow        | drawn     | met                    |
-| pd_ramp_alive           | at least 16 uA   | 18.20    | slow        | drawn     | met                    |
-| pd_brownout_supply      | at most 1 uA     | 0.246    | tt          | drawn     | met                    |
-| pd_brownout_supply_fast | at most 15 uA    | 9.73     | fast        | drawn     | met                    |
-| pd_brownout_output      | at most 10 nA    | 4.08     | fast        | drawn     | met                    |
-| pd_brownout_wake        | at most 1 %      | 0.018    | slow        | drawn     | met                    |
-| pd_brownout_alive       | at least 16 uA   | 18.20    | slow        | drawn     | met                    |
+| pd_wake                 | at most 1 %      | 0.019    | slow        | drawn     | met                    |
+| pd_wake_alive           | at least 16 uA   | 17.67    | slow        | drawn     | met                    |
+| pd_ramp_wake            | at most 1 %      | 0.019    | slow        | drawn     | met                    |
+| pd_ramp_alive           | at least 16 uA   | 17.67    | slow        | drawn     | met                    |
+| pd_brownout_supply      | at most 1 uA     | 0.245    | tt          | drawn     | met                    |
+| pd_brownout_supply_fast | at most 15 uA    | 9.72     | fast        | drawn     | met                    |
+| pd_brownout_output      | at most 10 nA    | 3.97     | fast        | drawn     | met                    |
+| pd_brownout_wake        | at most 1 %      | 0.019    | slow        | drawn     | met                    |
+| pd_brownout_alive       | at least 16 uA   | 17.67    | slow        | drawn     | met                    |
 | trim_load_0_8           | at most 1 %      | 0.0003   | slow        | drawn     | met                    |
 | trim_load_0_15          | at most 1 %      | 0.0007   | slow        | drawn     | met                    |
 | trim_load_15_0          | at most 1 %      | 0.0007   | slow        | drawn     | met                    |
 | trim_load_dip_0_8       | at least 0.5     | 0.993    | fast        | drawn     | met                    |
-| trim_load_dip_0_15      | at least 0.5     | 0.968    | fast        | drawn     | met                    |
+| trim_load_dip_0_15      | at least 0.5     | 0.969    | fast        | drawn     | met                    |
 | trim_load_dip_15_0      | at least 0.5     | 1.000    | tt          | drawn     | met                    |
 
 The pd rows hold PD high from 150 to 400 us with every pin at the middle of
@@ -124,33 +127,43 @@ where the lv NMOS leakage sets a floor of about 10 uA. The trim_load rows
 step the code while the generator runs. doc/datasheet.rst Section 5 gives
 the power-down budget device by device.
 
-Each drawn cell also has a configuration of its own, which runs the kit's
-DRC and LVS on it and its one row with that cell extracted. The table below
-is from `signoff run` on each of them.
+Each drawn cell and the whole macro also have a configuration of their own,
+which runs the kit's DRC and LVS on the cell and one row with that cell
+extracted. The table below is from `signoff run` on each of them in the
+same CI run. signoff/mudgm_top.toml extracts the macro flat with its
+routing and judges its LEF abstract as well.
 
-| Configuration             | DRC   | LVS   | Area        | Row                                  | Verdict |
-|---------------------------|-------|-------|-------------|--------------------------------------|---------|
-| signoff/mudgm_core.toml   | clean | match | 8,422 um2   | loop_gain -6.19 dB (slow)            | PASS    |
-| signoff/mudgm_start.toml  | clean | match | 339 um2     | startup_idle 0.35 uA (fast)          | PASS    |
-| signoff/mudgm_casbias.toml| clean | match | 699 um2     | compliance_sink 0.74 % (fast)        | PASS    |
+| Configuration              | DRC   | LVS   | Area        | Row                                  | Verdict |
+|----------------------------|-------|-------|-------------|--------------------------------------|---------|
+| signoff/mudgm_core.toml    | clean | match | 8,422 um2   | loop_gain -6.19 dB (tt)              | PASS    |
+| signoff/mudgm_start.toml   | clean | match | 339 um2     | startup_idle 0.35 uA (fast)          | PASS    |
+| signoff/mudgm_casbias.toml | clean | match | 699 um2     | compliance_sink 0.74 % (fast)        | PASS    |
+| signoff/mudgm_filter.toml  | clean | match | 15,408 um2  | filter_tau 4.43 us (slow)            | PASS    |
+| signoff/mudgm_bank.toml    | clean | match | 11,869 um2  | compliance_source 0.13 % (slow)      | PASS    |
+| signoff/mudgm_top.toml     | clean | match | 48,255 um2  | noise 13.83 nA (fast), LEF           | PASS    |
 
-In those three configurations only the drawn cell is listed, and the other
-four leaves enter as their schematic netlists through `[spice] include`,
-because signoff holds every listed cell to a layout. The leaves are judged
-together in signoff/mudgm.toml.
+In the five leaf configurations only the drawn cell is listed, and the
+other four leaves enter as their schematic netlists through `[spice]
+include`, because signoff holds every listed cell to a layout. The leaves
+are judged together in signoff/mudgm.toml, which lists the five leaves and
+never the top, since a listed parent would hide their layouts.
 
 `make crossings` repeats every bench at ss with bcs resistors (0 C), ff
 with wcs resistors (110 C), ff with bcs resistors (110 C) and ss with wcs
 resistors (110 C), all at 1.08 V and each trimmed first, and records the
-result in runs/crossings.txt (11 min 5 s). Every binding row is met there,
-and so is the stretch row psr_1mhz (at most 1.78 uA/V, at ss/bcs). At ss
-with wcs resistors and 110 C it also runs the power-down, ramp and brown-out
-benches at code 12, where the supply current with PD high is 1.82 uA.
-`make mismatch` runs 300 samples at each corner on the schematic and
-records the mean and sigma of each pair in runs/mismatch.txt. The sinks run
-0.12 % below the sources at tt, 0.64 % below at slow and 0.43 % above at
-fast, which is listed as open. Every open item, with its reason, is in
-signoff/pending.
+result in runs/crossings.txt (22 min 14 s beside `make mismatch`). Every
+binding row is met there. The stretch row psr_1mhz is missed at ss with bcs
+resistors, at 2.70 uA/V on the sources, because of vpf's coupling to vss
+and vnf in the drawn filter, and is listed as open; it is at most
+1.92 uA/V at the other crossings. At ss with wcs resistors and 110 C it
+also runs the power-down, ramp and brown-out benches at code 11, where the
+supply current with PD high is 1.82 uA. `make mismatch` runs 300 samples at
+each corner on the drawn generator and records the mean and sigma of each
+pair in runs/mismatch.txt (14 min 48 s). The sigmas are at most 0.60 %
+between sinks, 0.44 % between sources and 0.74 % between a sink and a
+source. The sinks run 0.08 % below the sources at tt, 0.59 % below at slow
+and 0.45 % above at fast, which is listed as open. Every open item, with its
+reason, is in signoff/pending.
 
 Each configuration also plants the faults below in a copy of the project
 and requires the named check to fail. The figures are from the same runs
@@ -163,6 +176,7 @@ as the results table.
 | model_trim_order | trim bits taken in reverse order in the model             | model_verilator, 25.8 % at fast        |
 | core_unit_source | sources of the K-ratio unit MN2C strapped to vss (layout) | LVS of signoff/mudgm_core.toml         |
 | kick_ungated     | start-up chain and sense hold left ungated in power-down  | pd_supply, 122.0 uA at tt              |
+| top_vnf_track    | vnf routed on vnr's track between filter and bank (top)   | LVS of signoff/mudgm_top.toml          |
 
 ## 4 Use
 
@@ -180,14 +194,18 @@ lines), and the project writes no check that signoff makes.
 
 | Command       | What it does                                                        |
 |---------------|---------------------------------------------------------------------|
-| `make`        | netlists the leaves, draws the three cells and runs every bench at tt |
-| `make layout` | draws the core, start-up and cascode bias from layout/ into build/layout/ |
+| `make`        | netlists the leaves, draws the five cells and the top, and runs every bench at tt |
+| `make layout` | draws the five leaves and the top from layout/ into build/layout/, and the top's LEF abstract into build/lef/mudgm.lef |
 | `make test`   | runs the tcltest suite, `signoff run` on each signoff/ configuration, and prints signoff/pending |
 
-`make crossings`, `make budget`, `make mismatch` and `make paths` are
-longer runs outside CI, whose results are written to runs/; `make paths`
-sums the resistance of each trim and Rs path of the core from signoff's
-resistance extraction. `make pictures` renews the views of
+`make crossings`, `make budget`, `make mismatch`, `make paths` and
+`make wireload` are longer runs outside CI, whose results are written to
+runs/. `make paths` sums the resistance of each trim and Rs path of the
+core and of each mirror's rail path in the bank from signoff's resistance
+extraction. `make wireload` gives the capacitance of the top's own routing
+on each net between the leaves, from signoff's flat extraction of the top
+less each leaf's own, which spice/mudgm.spice carries as its loads.
+`make pictures` renews the views of
 the drawn cells in doc/ with the KLayout module of $PYTHON_EXE, and
 `make plots` renews the datasheet's curves in doc/ from transistor runs with
 gnuplot, which it installs from Debian's packages where it is missing.
@@ -197,12 +215,12 @@ gnuplot, which it installs from Debian's packages where it is missing.
 | Folder   | Contents                                                       |
 |----------|----------------------------------------------------------------|
 | xschem/  | the five leaf schematics, hand-written                         |
-| spice/   | the top level, hand-written SPICE                              |
-| layout/  | Magic Tcl of the drawn cells, the core's path list and the snapshot |
+| spice/   | the top level, hand-written SPICE, with the drawn top's routing loads |
+| layout/  | Magic Tcl of the five leaves and the top, the core's and bank's path lists and the snapshot |
 | bench/   | ngspice decks, the trim and model command benches, the test fixture and the plot decks |
 | model/   | real-number SystemVerilog model and its testbench              |
-| tcl/     | trim search, model fit, result parsing, mismatch statistics, path resistance and run drivers |
+| tcl/     | trim search, model fit, result parsing, mismatch statistics, path resistance, routing loads and run drivers |
 | tests/   | tcltest suite, its made-up cases and the planted faults        |
 | signoff/ | sign-off configuration, locked limits and the pending list     |
-| doc/     | datasheet, error budget, design review, design failures, plots and cell views |
+| doc/     | datasheet, error budget, design review, design failures, plots and views of the cells and the macro |
 | runs/    | recorded results of the longer runs                            |

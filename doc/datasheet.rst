@@ -215,7 +215,10 @@ samples at each corner.
 
 Three rows of the project's own cover a supply ramp of 10 ms at every
 corner, as a chip's rail can ramp for milliseconds. They are listed below
-from the same run.
+from the same run. At slow the transient stops on "timestep too small"
+7.50 ms into the ramp, where the core leaves its starved state through the
+cascode-bias loop, so the rows give no value there and stay open
+(Section 10).
 
 .. list-table::
    :header-rows: 1
@@ -230,17 +233,17 @@ from the same run.
      - error 50 us after a 10 ms ramp
      - at most 1 %
      - 0
-     - every
+     - tt, fast
    * - startup_ramp_10ms_alive
      - each output 50 us after the 10 ms ramp
      - at least 16 uA
-     - 17.65
-     - slow
+     - 20.09
+     - tt
    * - kick_rearm
      - kick edges with the rail inside 1.08 to 1.32 V
      - at most 0
      - 0
-     - every
+     - tt, fast
 
 ``make crossings`` (runs/crossings.txt) repeats every bench at ss with bcs
 resistors at 0 C and at ff with wcs, ff with bcs and ss with wcs at 110 C,
@@ -1060,5 +1063,10 @@ The items below stay open in signoff/pending with their reasons.
        2 uA/V. The drawn filter couples vpf to vss and vnf (18.5 and
        9.8 fF), which adds 0.76 uA/V there (doc/design_failures.rst note
        33). The CI corners meet the row.
+   * - startup_ramp_10ms, startup_ramp_10ms_alive, kick_rearm
+     - The 10 ms ramp bench stops on "timestep too small" at slow, 7.50 ms
+       into the ramp with the rail at 0.81 V, with every integration tried
+       on the whole drawn generator (doc/design_failures.rst notes 25 and
+       32). tt and fast settle to 0 % with no kick edge.
    * - variant_mudgm_hv
      - The 3.3 V variant is not built yet (review R6-1 to R6-3).

@@ -446,9 +446,23 @@ stopped at slow at 4.70 ms; second-order gear at reltol 1e-3 with a 1 us
 step passed at tt and fast and stopped at slow at 7.50 ms. Second-order
 gear at reltol 1e-3 with a 2 us step passed at tt, slow and fast (20.093,
 17.654 and 27.412 uA 50 us after the ramp), and the bench now runs that
-way. The stop at 7.50 ms at slow, where the loop regenerates out of its
-vcp-high state, has now met three integrations, so the bench stays
-sensitive to small changes of the netlist.
+way.
+
+The next clean-clone run extracted the cells afresh, and the bench stopped
+again at slow at 7.50 ms while tt and fast passed (20.09 and 27.41 uA, no
+kick edge). A record of the nodes up to the stop shows the state there: the
+rail at 0.81 V, vp at 15 mV, vcp falling from 0.47 V, the outputs near
+1.5 uA and the start-up's sense already high, so the kick is off and the
+core leaves its starved state through the slow cascode-bias loop, whose
+regeneration speeds up sharply at 7.50 ms. On that run's netlists and on a
+second extraction, at slow: second-order gear at reltol 3e-4 passed on
+one and stopped on the other (and stopped at tt on both); a 0.5 us step,
+itl4=100, rshunt of 1e12 ohm, abstol of 1e-11 with vntol of 1e-5, a later
+tstart and a 100 pF capacitor on the rail each stopped at 7.50 ms. No
+integration passes at slow on both extractions, so the three rows of the
+10 ms ramp stand in signoff/pending. A cure in the circuit (the sense copy
+that reads the starved core as running while the rail is low) would
+change the start-up and was not attempted.
 
 33. Supply rejection at the ss/bcs crossing with the filter drawn
 =================================================================

@@ -190,7 +190,11 @@ The table below holds one row for each finding.
        rising edges counted once the rail is inside 1.08 to 1.32 V.
      - Ramp bench: settled to 0 % at tt, slow and fast, no kick rising edge
        inside the operating range (kick_rearm 0), so the kick needs no
-       hysteresis. Startup bench at 1 us and 100 us: at most 0.012 %.
+       hysteresis. Startup bench at 1 us and 100 us: at most 0.012 %. With
+       the whole generator drawn the ramp bench stops at slow on "timestep
+       too small" where the core regenerates out of its starved state, and
+       its three rows stand in signoff/pending (doc/design_failures.rst
+       note 32); tt and fast still settle to 0 % with no kick edge.
    * - R3-6
      - The sinks ran 0.91 % above the sources at tt and 1.26 % at fast.
      - minor

@@ -655,7 +655,10 @@ supplies reach them on Metal5 trunks over the cells, which use no metal
 above Metal3. vp and vcp run on Metal4 above the core column and over the
 filter between vdd shields, vp comes down to the filter between vdd shields
 on Metal3, and between the filter and the bank vpf runs between vdd
-shields and vnf and vnr between vss shields. The pins are placed as below.
+shields and vnf and vnr between vss shields. vn stays inside the core
+column, from the core's top edge to the start-up and the cascode bias, and
+runs without shields (1.1 fF to VDD and 4.4 fF to VSS). The pins are placed
+as below.
 
 .. list-table::
    :header-rows: 1

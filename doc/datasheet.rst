@@ -217,8 +217,9 @@ Three rows of the project's own cover a supply ramp of 10 ms at every
 corner, as a chip's rail can ramp for milliseconds. They are listed below
 from the same run. At slow the transient stops on "timestep too small"
 7.50 ms into the ramp, where the core leaves its starved state through the
-cascode-bias loop, so the rows give no value there and stay open
-(Section 10).
+cascode-bias loop, and in that run it stopped at tt too, 5.56 ms into the
+ramp (an earlier extraction ran at tt, 20.09 uA). The rows give no value
+there and stay open (Section 10).
 
 .. list-table::
    :header-rows: 1
@@ -233,17 +234,17 @@ cascode-bias loop, so the rows give no value there and stay open
      - error 50 us after a 10 ms ramp
      - at most 1 %
      - 0
-     - tt, fast
+     - fast
    * - startup_ramp_10ms_alive
      - each output 50 us after the 10 ms ramp
      - at least 16 uA
-     - 20.09
-     - tt
+     - 27.29
+     - fast
    * - kick_rearm
      - kick edges with the rail inside 1.08 to 1.32 V
      - at most 0
      - 0
-     - tt, fast
+     - fast
 
 ``make crossings`` (runs/crossings.txt) repeats every bench at ss with bcs
 resistors at 0 C and at ff with wcs, ff with bcs and ss with wcs at 110 C,
@@ -1070,6 +1071,7 @@ The items below stay open in signoff/pending with their reasons.
      - The 10 ms ramp bench stops on "timestep too small" at slow, 7.50 ms
        into the ramp with the rail at 0.81 V, with every integration tried
        on the whole drawn generator (doc/design_failures.rst notes 25 and
-       32). tt and fast settle to 0 % with no kick edge.
+       32), and at tt on some extractions. fast settles to 0 % with no
+       kick edge.
    * - variant_mudgm_hv
      - The 3.3 V variant is not built yet (review R6-1 to R6-3).

@@ -462,7 +462,8 @@ tstart and a 100 pF capacitor on the rail each stopped at 7.50 ms. No
 integration passes at slow on both extractions, so the three rows of the
 10 ms ramp stand in signoff/pending. A cure in the circuit (the sense copy
 that reads the starved core as running while the rail is low) would
-change the start-up and was not attempted.
+change the start-up and was not attempted. The final clean-clone run
+stopped at tt as well, 5.56 ms into the ramp, and ran at fast.
 
 33. Supply rejection at the ss/bcs crossing with the filter drawn
 =================================================================

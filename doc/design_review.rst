@@ -194,7 +194,8 @@ The table below holds one row for each finding.
        the whole generator drawn the ramp bench stops at slow on "timestep
        too small" where the core regenerates out of its starved state, and
        its three rows stand in signoff/pending (doc/design_failures.rst
-       note 32); tt and fast still settle to 0 % with no kick edge.
+       note 32), and at tt on some extractions; fast still settles to 0 %
+       with no kick edge.
    * - R3-6
      - The sinks ran 0.91 % above the sources at tt and 1.26 % at fast.
      - minor

@@ -65,7 +65,7 @@ datasheet, with the trim, the application, the layout and the model.
 ## 3 Results
 
 The table below is from `signoff run signoff/mudgm.toml` in `.ci/run` on a
-clean clone, which took CI_TIME for all seven configurations, at the locked
+clean clone, which took 22 min 43 s for all seven configurations, at the locked
 corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 11) and
 fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with all five leaves
 extracted from their layouts, the core with wire resistance and capacitance
@@ -97,9 +97,9 @@ beyond the locked limits.
 | model_verilator         | at most 2 %      | 1.09     | fast        | drawn     | met                    |
 | gm_temperature          | at most 8 %      | 4.01     | slow, 27 C  | drawn     | met (stretch)          |
 | psr_1mhz                | at most 2 uA/V   | 1.75     | fast        | drawn     | met (stretch)          |
-| startup_ramp_10ms       | at most 1 %      | 0        | tt, fast    | drawn     | open: no value at slow |
-| startup_ramp_10ms_alive | at least 16 uA   | 20.09    | tt          | drawn     | open: no value at slow |
-| kick_rearm              | at most 0 edges  | 0        | tt, fast    | drawn     | open: no value at slow |
+| startup_ramp_10ms       | at most 1 %      | 0        | fast        | drawn     | open: no value at slow |
+| startup_ramp_10ms_alive | at least 16 uA   | 27.29    | fast        | drawn     | open: no value at slow |
+| kick_rearm              | at most 0 edges  | 0        | fast        | drawn     | open: no value at slow |
 | pd_supply               | at most 1 uA     | 0.245    | tt          | drawn     | met                    |
 | pd_supply_fast          | at most 15 uA    | 9.72     | fast        | drawn     | met                    |
 | pd_output               | at most 10 nA    | 3.97     | fast        | drawn     | met                    |
@@ -124,7 +124,8 @@ The pd rows hold PD high from 150 to 400 us with every pin at the middle of
 its compliance range, and run with PD switched through a 10 ns and a 10 us
 edge. The three rows of the 10 ms ramp give no value at slow, where the
 transient stops on "timestep too small" as the core regenerates out of its
-starved state, and stand in signoff/pending. The supply rows of tt and slow
+starved state, and in this run at tt too (it ran at tt in an earlier
+extraction, at 20.09 uA), so they stand in signoff/pending. The supply rows of tt and slow
 give way to the fast rows at fast,
 where the lv NMOS leakage sets a floor of about 10 uA. The trim_load rows
 step the code while the generator runs. doc/datasheet.rst Section 5 gives

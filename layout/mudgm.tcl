@@ -237,7 +237,7 @@ foreach x {10.0 16.0 31.0 43.0 54.0 66.0 72.0} {
 # its own: vdd up from the core, the start-up and the cascode bias, vss
 # down from the start-up and the cascode bias.
 proc trunk_up {x y low} {
-    global vdd_y0 vdd_mid
+    global vdd_mid
     stack $x $y $low 5
     vwire m5 $x $y $vdd_mid 0.6
 }
@@ -249,7 +249,8 @@ proc trunk_down {x y low} {
 }
 
 set core_vdd_y [centre_y xcore vdd]
-foreach x {24.0 28.0 56.0 60.0} {
+set core_trunks {24.0 28.0 56.0 60.0}
+foreach x $core_trunks {
     trunk_up $x $core_vdd_y 1
 }
 trunk_up   [expr {$start_x + 2.0}]  [centre_y xstart vdd] 1
@@ -365,7 +366,7 @@ set filter_vdd_x [centre_x xfilt vdd]
 foreach y $shields {
     hwire m4 $vcp_up [expr {$drop(vcp) - 0.8}] $y 0.4
     via 3 $filter_vdd_x $y
-    via 4 60.0 $y
+    via 4 [lindex $core_trunks end] $y
 }
 
 # awake and sleep down the left channel to the core's pins on Metal1

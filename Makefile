@@ -2,8 +2,11 @@
 #  Makefile    netlists, typical benches and tests of mudgm
 # ---------------------------------------------------------------------------
 
-CELLS   := mudgm_core mudgm_start mudgm_casbias mudgm_filter mudgm_bank
+LVCELLS := mudgm_core mudgm_start mudgm_casbias mudgm_filter mudgm_bank
+HVCELLS := mudgm_hv_core mudgm_hv_start mudgm_hv_casbias mudgm_hv_filter mudgm_hv_bank
+CELLS   := $(LVCELLS) $(HVCELLS)
 NETLIST := $(CELLS:%=build/xschem/%.spice)
+LEAVES  := build/xschem/mudgm_leaves.spice build/xschem/mudgm_hv_leaves.spice
 BENCHES := dc trim noise supply mismatch startup compliance kick filter loop psr
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
            --tcl 'set top_is_subckt 1; set top_subckt 1; set undo_type memory'
@@ -15,7 +18,7 @@ all: typical
 # ---------------------------------------------------------------------------
 #  Leaf netlists from xschem
 # ---------------------------------------------------------------------------
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(LEAVES)
 
 # xschem can exit 1 with no netlist where HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -23,6 +26,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(abspath $(@D)) $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 	@! grep -q 'FLOATING\|sub!' $@ || { echo "$@: floating net or unconnected body"; exit 1; }
+
+# Every deck serves both generators: bench/fixture.spice picks mudgm or
+# mudgm_hv in an .if block, and ngspice expands the subcircuits of both
+# branches before it drops one. The decks therefore include the schematic
+# leaves of both generators; signoff drops a deck's copy of each cell that a
+# configuration lists and simulates its own, so these serve the other branch.
+build/xschem/mudgm_leaves.spice: $(LVCELLS:%=build/xschem/%.spice)
+	cat $^ > $@
+build/xschem/mudgm_hv_leaves.spice: $(HVCELLS:%=build/xschem/%.spice)
+	cat $^ > $@
 
 # ---------------------------------------------------------------------------
 #  Drawn cells from Magic Tcl
@@ -54,9 +67,9 @@ build/layout/mudgm.gds build/lef/mudgm.lef &: layout/mudgm.tcl $(DRAWN:%=build/l
 
 # LVS schematic of the top: the leaves and spice/mudgm.spice without its
 # wire loads, which the top's extraction replaces
-build/top/mudgm.spice: spice/mudgm.spice $(NETLIST)
+build/top/mudgm.spice: spice/mudgm.spice $(LVCELLS:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
-	{ cat $(NETLIST); grep -v cparasitic spice/mudgm.spice; } > $@
+	{ cat $(LVCELLS:%=build/xschem/%.spice); grep -v cparasitic spice/mudgm.spice; } > $@
 
 # Views of the drawn cells for the datasheet, outside CI
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
@@ -69,14 +82,14 @@ doc/%.png: build/layout/%.gds layout/snapshot.py
 # ---------------------------------------------------------------------------
 #  Typical benches, one after another
 # ---------------------------------------------------------------------------
-typical: $(NETLIST) $(LAYOUT)
+typical: $(NETLIST) $(LEAVES) $(LAYOUT)
 	signoff sim signoff/mudgm.toml $(BENCHES) --corner tt
 
 # ---------------------------------------------------------------------------
 #  Tests and sign-off
 # ---------------------------------------------------------------------------
 # The pending list is printed whatever the verdict.
-test: $(NETLIST) $(LAYOUT) build/lef/mudgm.lef build/top/mudgm.spice
+test: $(NETLIST) $(LEAVES) $(LAYOUT) build/lef/mudgm.lef build/top/mudgm.spice
 	tclsh tests/all.tcl
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -115,7 +128,7 @@ paths: $(NETLIST) build/layout/mudgm_core.gds build/layout/mudgm_bank.gds
 BETWEEN := vp vn vcp vnr vpf vnf awake sleep
 
 .PHONY: wireload
-wireload: $(NETLIST) $(LAYOUT) build/top/mudgm.spice
+wireload: $(NETLIST) $(LEAVES) $(LAYOUT) build/top/mudgm.spice
 	@mkdir -p runs
 	signoff extract signoff/mudgm_top.toml mudgm
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
@@ -126,21 +139,21 @@ wireload: $(NETLIST) $(LAYOUT) build/top/mudgm.spice
 # ---------------------------------------------------------------------------
 #  Release crossings, outside CI
 # ---------------------------------------------------------------------------
-crossings: $(NETLIST) $(LAYOUT)
+crossings: $(NETLIST) $(LEAVES) $(LAYOUT)
 	tclsh tcl/crossings.tcl
 
 # ---------------------------------------------------------------------------
 #  Error-budget runs, outside CI
 # ---------------------------------------------------------------------------
 .PHONY: budget
-budget: $(NETLIST) $(LAYOUT)
+budget: $(NETLIST) $(LEAVES) $(LAYOUT)
 	tclsh tcl/budget.tcl
 
 # ---------------------------------------------------------------------------
 #  300-sample mismatch runs, outside CI
 # ---------------------------------------------------------------------------
 .PHONY: mismatch
-mismatch: $(NETLIST)
+mismatch: $(NETLIST) $(LEAVES)
 	tclsh tcl/mismatch.tcl
 
 # ---------------------------------------------------------------------------
@@ -149,7 +162,7 @@ mismatch: $(NETLIST)
 # gnuplot comes from Debian where it is missing, through sudo only when make
 # does not run as root.
 .PHONY: plots
-plots: $(NETLIST) $(LAYOUT) pictures
+plots: $(NETLIST) $(LEAVES) $(LAYOUT) pictures
 	@command -v gnuplot > /dev/null || { \
 	    sudo=; [ "$$(id -u)" = 0 ] || sudo=sudo; \
 	    install="$$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox"; \

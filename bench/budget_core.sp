@@ -6,6 +6,9 @@
 *   square law        gm1 Rs = 2 (1 - 1/sqrt(K)) = 1    a = 2
 *   weak inversion    gm1 Rs = ln K = 1.386             a = 1
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
@@ -24,8 +27,8 @@ set alive = $&alive
 
 * A fallback transient operating point can leave the filter nodes unsettled,
 * while a DC solution holds them within leakage drops of 0.2 mV or less.
-let offset_p = vecmax(abs(v(xtb.xdut.vpf) - v(xtb.xdut.vp)))
-let offset_n = vecmax(abs(v(xtb.xdut.vnf) - v(xtb.xdut.vnr)))
+let offset_p = vecmax(abs(v(xtb.xdut.xgen.vpf) - v(xtb.xdut.xgen.vp)))
+let offset_n = vecmax(abs(v(xtb.xdut.xgen.vnf) - v(xtb.xdut.xgen.vnr)))
 let filter_offset_mv = 500 * (offset_p + offset_n + abs(offset_p - offset_n))
 print filter_offset_mv
 set reason = "an output is below 16 uA"
@@ -44,27 +47,27 @@ set code = $&code
 *  Core operating point at the corner's code
 * ---------------------------------------------------------------------------
 * Rs is the voltage on node s over the current of the four MN2 units.
-let gm1 = @n.xtb.xdut.xcore.xmn1.nsg13_lv_nmos[gm]
-let id1 = @n.xtb.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
-let id2 = @n.xtb.xdut.xcore.xmn2a.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xmn2b.nsg13_lv_nmos[ids] +
-+ @n.xtb.xdut.xcore.xmn2c.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xmn2d.nsg13_lv_nmos[ids]
-let rs_ohm = v(xtb.xdut.xcore.s) / id2
+let gm1 = @n.xtb.xdut.xgen.xcore.xmn1.nsg13_lv_nmos[gm]
+let id1 = @n.xtb.xdut.xgen.xcore.xmn1.nsg13_lv_nmos[ids]
+let id2 = @n.xtb.xdut.xgen.xcore.xmn2a.nsg13_lv_nmos[ids] + @n.xtb.xdut.xgen.xcore.xmn2b.nsg13_lv_nmos[ids] +
++ @n.xtb.xdut.xgen.xcore.xmn2c.nsg13_lv_nmos[ids] + @n.xtb.xdut.xgen.xcore.xmn2d.nsg13_lv_nmos[ids]
+let rs_ohm = v(xtb.xdut.xgen.xcore.s) / id2
 let gm1_rs = gm1 * rs_ohm
 let gm_id_core = gm1 / id1
 let iout_ua = 1e6 * v(s0)
-let kick_leak_na = 1e9 * abs(@n.xtb.xdut.xstart.xmkn.nsg13_lv_pmos[ids])
+let kick_leak_na = 1e9 * abs(@n.xtb.xdut.xgen.xstart.xmkn.nsg13_lv_pmos[ids])
 
 * Largest on-resistance of the trim switches that are on at this code
 let switch_ids = vector(4)
 let switch_vds = vector(4)
-let switch_ids[0] = abs(@n.xtb.xdut.xcore.xsw0.nsg13_lv_nmos[ids])
-let switch_ids[1] = abs(@n.xtb.xdut.xcore.xsw1.nsg13_lv_nmos[ids])
-let switch_ids[2] = abs(@n.xtb.xdut.xcore.xsw2.nsg13_lv_nmos[ids])
-let switch_ids[3] = abs(@n.xtb.xdut.xcore.xsw3.nsg13_lv_nmos[ids])
-let switch_vds[0] = abs(@n.xtb.xdut.xcore.xsw0.nsg13_lv_nmos[vds])
-let switch_vds[1] = abs(@n.xtb.xdut.xcore.xsw1.nsg13_lv_nmos[vds])
-let switch_vds[2] = abs(@n.xtb.xdut.xcore.xsw2.nsg13_lv_nmos[vds])
-let switch_vds[3] = abs(@n.xtb.xdut.xcore.xsw3.nsg13_lv_nmos[vds])
+let switch_ids[0] = abs(@n.xtb.xdut.xgen.xcore.xsw0.nsg13_lv_nmos[ids])
+let switch_ids[1] = abs(@n.xtb.xdut.xgen.xcore.xsw1.nsg13_lv_nmos[ids])
+let switch_ids[2] = abs(@n.xtb.xdut.xgen.xcore.xsw2.nsg13_lv_nmos[ids])
+let switch_ids[3] = abs(@n.xtb.xdut.xgen.xcore.xsw3.nsg13_lv_nmos[ids])
+let switch_vds[0] = abs(@n.xtb.xdut.xgen.xcore.xsw0.nsg13_lv_nmos[vds])
+let switch_vds[1] = abs(@n.xtb.xdut.xgen.xcore.xsw1.nsg13_lv_nmos[vds])
+let switch_vds[2] = abs(@n.xtb.xdut.xgen.xcore.xsw2.nsg13_lv_nmos[vds])
+let switch_vds[3] = abs(@n.xtb.xdut.xgen.xcore.xsw3.nsg13_lv_nmos[vds])
 let switch_ohm = 0
 foreach k 0 1 2 3
   if switch_ids[$k] gt 1e-6
@@ -92,10 +95,10 @@ foreach step -1 1
   alterparam trim = $&next
   reset
   op
-  let id1 = @n.xtb.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
-  let id2 = @n.xtb.xdut.xcore.xmn2a.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xmn2b.nsg13_lv_nmos[ids] +
-  + @n.xtb.xdut.xcore.xmn2c.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xmn2d.nsg13_lv_nmos[ids]
-  let rs_ohm = v(xtb.xdut.xcore.s) / id2
+  let id1 = @n.xtb.xdut.xgen.xcore.xmn1.nsg13_lv_nmos[ids]
+  let id2 = @n.xtb.xdut.xgen.xcore.xmn2a.nsg13_lv_nmos[ids] + @n.xtb.xdut.xgen.xcore.xmn2b.nsg13_lv_nmos[ids] +
+  + @n.xtb.xdut.xgen.xcore.xmn2c.nsg13_lv_nmos[ids] + @n.xtb.xdut.xgen.xcore.xmn2d.nsg13_lv_nmos[ids]
+  let rs_ohm = v(xtb.xdut.xgen.xcore.s) / id2
   if $step lt 0
     set below = $curplot
   else
@@ -136,7 +139,7 @@ else
   let iout_27c_ua = 1e6 * {$sweep}.v(s0)[27]
   let iout_110c_ua = 1e6 * {$sweep}.v(s0)[110]
   print iout_0c_ua iout_27c_ua iout_110c_ua
-  let core = {$rail}.v(xtb.xdut.xcore.s)
+  let core = {$rail}.v(xtb.xdut.xgen.xcore.s)
   let core_dvdd_pct = 100 * (vecmax(core) - vecmin(core)) / core[12]
   print core_dvdd_pct
 end

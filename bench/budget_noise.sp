@@ -5,6 +5,9 @@
 * tcl/noise_split.tcl reads the listings below from run.log and splits each
 * output's integrated noise by block.
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
@@ -24,8 +27,8 @@ set alive = $&alive
 
 * A fallback transient operating point can leave the filter nodes unsettled,
 * while a DC solution holds them within leakage drops of 0.2 mV or less.
-let offset_p = vecmax(abs(v(xtb.xdut.vpf) - v(xtb.xdut.vp)))
-let offset_n = vecmax(abs(v(xtb.xdut.vnf) - v(xtb.xdut.vnr)))
+let offset_p = vecmax(abs(v(xtb.xdut.xgen.vpf) - v(xtb.xdut.xgen.vp)))
+let offset_n = vecmax(abs(v(xtb.xdut.xgen.vnf) - v(xtb.xdut.xgen.vnr)))
 let filter_offset_mv = 500 * (offset_p + offset_n + abs(offset_p - offset_n))
 print filter_offset_mv
 set reason = "an output is below 16 uA"

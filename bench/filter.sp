@@ -3,6 +3,9 @@
 *  filter.sp    time constant of each gate filter with its load
 * ---------------------------------------------------------------------------
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
@@ -13,7 +16,7 @@ xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
 
 * Small-signal probe into vp; it carries no dc current. The sink reference
 * copies vp onto vnr, so one probe excites both filters.
-iprobe 0 xtb.xdut.vp dc 0 ac 1u
+iprobe 0 xtb.xdut.xgen.vp dc 0 ac 1u
 
 .control
 op
@@ -25,8 +28,8 @@ set alive = $&alive
 
 * A fallback transient operating point can leave the filter nodes unsettled,
 * while a DC solution holds them within leakage drops of 0.2 mV or less.
-let offset_p = vecmax(abs(v(xtb.xdut.vpf) - v(xtb.xdut.vp)))
-let offset_n = vecmax(abs(v(xtb.xdut.vnf) - v(xtb.xdut.vnr)))
+let offset_p = vecmax(abs(v(xtb.xdut.xgen.vpf) - v(xtb.xdut.xgen.vp)))
+let offset_n = vecmax(abs(v(xtb.xdut.xgen.vnf) - v(xtb.xdut.xgen.vnr)))
 let filter_offset_mv = 500 * (offset_p + offset_n + abs(offset_p - offset_n))
 print filter_offset_mv
 set reason = "an output is below 16 uA"
@@ -36,8 +39,8 @@ if filter_offset_mv ge 1
 end
 
 ac dec 50 100 100meg
-let source_gain = mag(v(xtb.xdut.vpf) / v(xtb.xdut.vp))
-let sink_gain = mag(v(xtb.xdut.vnf) / v(xtb.xdut.vnr))
+let source_gain = mag(v(xtb.xdut.xgen.vpf) / v(xtb.xdut.xgen.vp))
+let sink_gain = mag(v(xtb.xdut.xgen.vnf) / v(xtb.xdut.xgen.vnr))
 meas ac source_corner when source_gain=0.70710678 fall=1
 meas ac sink_corner when sink_gain=0.70710678 fall=1
 

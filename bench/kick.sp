@@ -2,9 +2,10 @@
 * ---------------------------------------------------------------------------
 *  kick.sp    start-up supply current once the loop runs
 * ---------------------------------------------------------------------------
-* The leaves are wired here as in spice/mudgm.spice, except that the
-* start-up takes its supply through the ammeter vstart.
-.include ../spice/mudgm.spice
+* The leaves are wired as in the top, except that the start-up takes its
+* supply through the ammeter vstart (mudgm_generator_metered).
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
@@ -16,11 +17,7 @@ vstart  vdd vstart 0
 xtrim trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
 xpd   pd mudgm_pd_low
 
-xcore  vdd    0 trim0 trim1 trim2 trim3 vcp vp vn awake sleep                   mudgm_core
-xstart vstart 0 vp vcp vn pd awake sleep                                      mudgm_start
-xcas   vdd    0 vn vcp awake                                                  mudgm_casbias
-xfilt  vdd    0 vp vpf vnr vnf awake sleep                                    mudgm_filter
-xbank  vdd    0 vp vpf vnf vnr vcp isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 awake sleep mudgm_bank
+xdut   vdd vstart 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_generator_metered
 
 xsink0 isnk0 load s0 mudgm_sink_consumer
 xsink1 isnk1 load s1 mudgm_sink_consumer

@@ -7,6 +7,9 @@
 * of the two-node reduction is T = (Zpn / Znn) (Znp / Zpp), where Zxy is the
 * voltage at x per unit current into y.
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
@@ -15,8 +18,8 @@ vsupply supply 0 {vdd}
 vload   load   0 {vdd}
 xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
 
-iprobe_n 0 xtb.xdut.vn dc 0 ac 1u
-iprobe_p 0 xtb.xdut.vp dc 0 ac 0
+iprobe_n 0 xtb.xdut.xgen.vn dc 0 ac 1u
+iprobe_p 0 xtb.xdut.xgen.vp dc 0 ac 0
 
 .control
 op
@@ -28,8 +31,8 @@ set alive = $&alive
 
 * A fallback transient operating point can leave the filter nodes unsettled,
 * while a DC solution holds them within leakage drops of 0.2 mV or less.
-let offset_p = vecmax(abs(v(xtb.xdut.vpf) - v(xtb.xdut.vp)))
-let offset_n = vecmax(abs(v(xtb.xdut.vnf) - v(xtb.xdut.vnr)))
+let offset_p = vecmax(abs(v(xtb.xdut.xgen.vpf) - v(xtb.xdut.xgen.vp)))
+let offset_n = vecmax(abs(v(xtb.xdut.xgen.vnf) - v(xtb.xdut.xgen.vnr)))
 let filter_offset_mv = 500 * (offset_p + offset_n + abs(offset_p - offset_n))
 print filter_offset_mv
 set reason = "an output is below 16 uA"
@@ -39,11 +42,11 @@ if filter_offset_mv ge 1
 end
 
 ac dec 20 1 10g
-let forward = v(xtb.xdut.vp) / v(xtb.xdut.vn)
+let forward = v(xtb.xdut.xgen.vp) / v(xtb.xdut.xgen.vn)
 alter @iprobe_n[acmag] = 0
 alter @iprobe_p[acmag] = 1u
 ac dec 20 1 10g
-let loop_gain = ac1.forward * v(xtb.xdut.vn) / v(xtb.xdut.vp)
+let loop_gain = ac1.forward * v(xtb.xdut.xgen.vn) / v(xtb.xdut.xgen.vp)
 
 if $alive = 0
   echo "peak_db = void ($reason)"

@@ -3,6 +3,9 @@
 *  mismatch.sp    output pair differences of one mismatch sample
 * ---------------------------------------------------------------------------
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
@@ -21,8 +24,8 @@ set alive = $&alive
 
 * A fallback transient operating point can leave the filter nodes unsettled,
 * while a DC solution holds them within leakage drops of 0.2 mV or less.
-let offset_p = vecmax(abs(v(xtb.xdut.vpf) - v(xtb.xdut.vp)))
-let offset_n = vecmax(abs(v(xtb.xdut.vnf) - v(xtb.xdut.vnr)))
+let offset_p = vecmax(abs(v(xtb.xdut.xgen.vpf) - v(xtb.xdut.xgen.vp)))
+let offset_n = vecmax(abs(v(xtb.xdut.xgen.vnf) - v(xtb.xdut.xgen.vnr)))
 let filter_offset_mv = 500 * (offset_p + offset_n + abs(offset_p - offset_n))
 print filter_offset_mv
 set reason = "an output is below 16 uA"
@@ -35,13 +38,20 @@ end
 * consumer's own drain current, to within Newton's tolerance (62 nA at most
 * in 900 samples). The fallback's trapezoidal steps once left 2.2 uA of
 * ringing in a wire capacitor with every node settled.
+* The consumers are lv devices for mudgm and hv devices for mudgm_hv.
+set pmos = nsg13_lv_pmos
+set nmos = nsg13_lv_nmos
+if hv
+  set pmos = nsg13_hv_pmos
+  set nmos = nsg13_hv_nmos
+end
 let consumer_a = vector(6)
-let consumer_a[0] = @n.xtb.xsink0.xinput.nsg13_lv_pmos[ids]
-let consumer_a[1] = @n.xtb.xsink1.xinput.nsg13_lv_pmos[ids]
-let consumer_a[2] = @n.xtb.xsink2.xinput.nsg13_lv_pmos[ids]
-let consumer_a[3] = @n.xtb.xsink3.xinput.nsg13_lv_pmos[ids]
-let consumer_a[4] = @n.xtb.xsrc0.xinput.nsg13_lv_nmos[ids]
-let consumer_a[5] = @n.xtb.xsrc1.xinput.nsg13_lv_nmos[ids]
+let consumer_a[0] = @n.xtb.xsink0.xinput.{$pmos}[ids]
+let consumer_a[1] = @n.xtb.xsink1.xinput.{$pmos}[ids]
+let consumer_a[2] = @n.xtb.xsink2.xinput.{$pmos}[ids]
+let consumer_a[3] = @n.xtb.xsink3.xinput.{$pmos}[ids]
+let consumer_a[4] = @n.xtb.xsrc0.xinput.{$nmos}[ids]
+let consumer_a[5] = @n.xtb.xsrc1.xinput.{$nmos}[ids]
 let stray_a = 0
 foreach k 0 1 2 3 4 5
   let stray = abs(v(s$k) - consumer_a[$k])

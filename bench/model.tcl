@@ -79,10 +79,25 @@ proc write_deck {name codes} {
     set path [file join $work $name.sp]
     set channel [open $path w]
     puts $channel "mudgm model points, $context"
+    # The corners of mudgm_hv set vddl, which selects mudgm_hv in the
+    # fixture. ngspice expands both branches of the fixture's .if blocks, so
+    # the other generator's schematic leaves are included as well, and only
+    # those: signoff's netlist holds this generator's.
+    if {[info exists env(SIGNOFF_VDDL)]} {
+        set other mudgm_leaves.spice
+    } else {
+        set other mudgm_hv_leaves.spice
+    }
     foreach include [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
             [file join $root spice mudgm.spice] \
+            [file join $root spice mudgm_hv.spice] \
+            [file join $root build xschem $other] \
             [file join $root bench fixture.spice]] {
         puts $channel ".include [file normalize $include]"
+    }
+    # The fixture's default vddl of 0 must not override the header's.
+    if {[info exists env(SIGNOFF_VDDL)]} {
+        puts $channel ".param vddl=$env(SIGNOFF_VDDL)"
     }
     puts $channel ".options method=gear"
     puts $channel ".param code=[lindex $codes 0]"
@@ -93,8 +108,8 @@ proc write_deck {name codes} {
     puts $channel "set num_threads=1"
     # The gear method and 200 us fallback operating point of signoff/mudgm.toml
     puts $channel "optran 1 1 1 100n 200u 0"
-    puts $channel "save [join $probes] v(supply) v(xtb.xdut.vpf) v(xtb.xdut.vp)\
-            v(xtb.xdut.vnf) v(xtb.xdut.vnr)"
+    puts $channel "save [join $probes] v(supply) v(xtb.xdut.xgen.vpf) v(xtb.xdut.xgen.vp)\
+            v(xtb.xdut.xgen.vnf) v(xtb.xdut.xgen.vnr)"
     foreach code $codes {
         puts $channel "alterparam code = $code"
         foreach {tag start step} {warmrow 27 20.75 coldrow 27 -13.5} {
@@ -102,8 +117,8 @@ proc write_deck {name codes} {
             puts $channel [string trim "
 reset
 dc vsupply $sweep temp $start $stop $step
-let offset_p = v(xtb.xdut.vpf) - v(xtb.xdut.vp)
-let offset_n = v(xtb.xdut.vnf) - v(xtb.xdut.vnr)
+let offset_p = v(xtb.xdut.xgen.vpf) - v(xtb.xdut.xgen.vp)
+let offset_n = v(xtb.xdut.xgen.vnf) - v(xtb.xdut.xgen.vnr)
 let supply = v(supply)
 let index = 0
 while index < length(supply)

@@ -3,6 +3,9 @@
 *  pd.sp    outputs and supply with PD high, off and wake
 * ---------------------------------------------------------------------------
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8 edge=10n
@@ -10,10 +13,10 @@
 * PD rises at 150 us and falls at 400 us, each through a linear edge
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 10
-vpd     pdlevel 0 pwl(0 0 150u 0 {150u + edge} {vdd} 400u {vdd} {400u + edge} 0)
+vpd     pdlevel 0 pwl(0 0 150u 0 {150u + edge} {vlogic} 400u {vlogic} {400u + edge} 0)
 rpd     pdlevel pd 1k
 xtrim   trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
-xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_generator
 
 xpins   isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_midpoints
 

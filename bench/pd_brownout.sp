@@ -3,19 +3,23 @@
 *  pd_brownout.sp    brown-out to 0.5 V with PD high
 * ---------------------------------------------------------------------------
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
 
 * The generator runs, PD rises at 100 us, the rail dips to 0.5 V from 200
-* to 240 us through 10 us edges with PD following it, and PD falls at 400 us
+* to 240 us through 10 us edges with PD following it up to its logic level,
+* and PD falls at 400 us
 vsupply supply 0 pwl(0 0 1u {vdd} 200u {vdd} 210u 0.5 230u 0.5 240u {vdd})
 rsupply supply vdd 10
 vhigh   high 0 pwl(0 0 100u 0 {100u + 10n} 1 400u 1 {400u + 10n} 0)
-bpd     pdlevel 0 v = v(supply) * v(high)
+bpd     pdlevel 0 v = min(v(supply), {vlogic}) * v(high)
 rpd     pdlevel pd 1k
 xtrim   trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
-xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_generator
 
 xpins   isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_midpoints
 

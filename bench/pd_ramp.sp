@@ -3,20 +3,23 @@
 *  pd_ramp.sp    wake after a supply ramp with PD high
 * ---------------------------------------------------------------------------
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8 ramp=1u
 
-* PD follows the rail from 0 V and falls 20 us after a 1 us ramp ends, or
+* PD follows the rail, up to its logic level, from 0 V and falls 20 us after a 1 us ramp ends, or
 * 30 us into a 100 us ramp, with the rail at about a third of its value
 .param release={ramp < 10u ? 1u + ramp + 20u : 1u + 30u}
 vsupply supply 0 pwl(0 0 1u 0 {1u + ramp} {vdd})
 rsupply supply vdd 10
 vhigh   high 0 pwl(0 1 {release} 1 {release + 10n} 0)
-bpd     pdlevel 0 v = v(supply) * v(high)
+bpd     pdlevel 0 v = min(v(supply), {vlogic}) * v(high)
 rpd     pdlevel pd 1k
 xtrim   trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
-xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_generator
 
 xpins   isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_midpoints
 

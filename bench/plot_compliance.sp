@@ -5,6 +5,9 @@
 * tcl/plots.tcl reads compliance_sink.dat and compliance_source.dat from the
 * run folder.
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.08 trim=8
@@ -13,7 +16,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 10
 xtrim trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
 xpd  pd mudgm_pd_low
-xdut vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+xdut vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_generator
 
 * All sinks share one swept level and all sources another, each through its ammeter
 vsinks   sinks   0 0.6
@@ -41,8 +44,8 @@ set top = $&top
 dc vsinks 0 $top 0.01
 let pin_v = v(sinks)
 let iout_a = i(vsink0)
-let offset_p = vecmax(abs(v(xdut.vpf) - v(xdut.vp)))
-let offset_n = vecmax(abs(v(xdut.vnf) - v(xdut.vnr)))
+let offset_p = vecmax(abs(v(xdut.xgen.vpf) - v(xdut.xgen.vp)))
+let offset_n = vecmax(abs(v(xdut.xgen.vnf) - v(xdut.xgen.vnr)))
 let filter_offset_mv = 500 * (offset_p + offset_n + abs(offset_p - offset_n))
 if filter_offset_mv ge 1
   echo "sink_knee_v = void (unsettled filter nodes)"
@@ -61,8 +64,8 @@ end
 dc vsources 0 $top 0.01
 let pin_v = v(sources)
 let iout_a = i(vsource0)
-let offset_p = vecmax(abs(v(xdut.vpf) - v(xdut.vp)))
-let offset_n = vecmax(abs(v(xdut.vnf) - v(xdut.vnr)))
+let offset_p = vecmax(abs(v(xdut.xgen.vpf) - v(xdut.xgen.vp)))
+let offset_n = vecmax(abs(v(xdut.xgen.vnf) - v(xdut.xgen.vnr)))
 let filter_offset_mv = 500 * (offset_p + offset_n + abs(offset_p - offset_n))
 if filter_offset_mv ge 1
   echo "source_knee_v = void (unsettled filter nodes)"

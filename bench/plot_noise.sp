@@ -5,6 +5,9 @@
 * tcl/plots.tcl reads noise_s0.dat (sink 0) and noise_s4.dat (source 0) from
 * the run folder.
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
@@ -23,8 +26,8 @@ let alive = (v(s0) ge 16e-6) * (v(s4) ge 16e-6)
 set alive = $&alive
 
 * A DC solution holds both filter resistors within leakage drops
-let offset_p = vecmax(abs(v(xtb.xdut.vpf) - v(xtb.xdut.vp)))
-let offset_n = vecmax(abs(v(xtb.xdut.vnf) - v(xtb.xdut.vnr)))
+let offset_p = vecmax(abs(v(xtb.xdut.xgen.vpf) - v(xtb.xdut.xgen.vp)))
+let offset_n = vecmax(abs(v(xtb.xdut.xgen.vnf) - v(xtb.xdut.xgen.vnr)))
 let filter_offset_mv = 500 * (offset_p + offset_n + abs(offset_p - offset_n))
 print filter_offset_mv
 set reason = "an output is below 16 uA"

@@ -5,6 +5,9 @@
 * tcl/plots.tcl reads startup_1us.dat and startup_100us.dat from the run
 * folder.
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8 ramp=1u

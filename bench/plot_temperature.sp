@@ -5,6 +5,9 @@
 * tcl/plots.tcl reads temperature_CODE_110.dat and temperature_CODE_0.dat
 * from the run folder.
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
@@ -17,7 +20,7 @@ xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(s0) v(xtb.xdut.vp) v(xtb.xdut.vpf) v(xtb.xdut.vnr) v(xtb.xdut.vnf)
+save v(s0) v(xtb.xdut.xgen.vp) v(xtb.xdut.xgen.vpf) v(xtb.xdut.xgen.vnr) v(xtb.xdut.xgen.vnf)
 
 * Each sweep starts from 27 C, because a first operating point at 0 C can
 * miss the DC solution and fall back to a transient one.
@@ -33,8 +36,8 @@ foreach code 0 4 8 12 15
     let iout_a = v(s0)
 
     * A DC solution holds both filter resistors within leakage drops
-    let offset_p = vecmax(abs(v(xtb.xdut.vpf) - v(xtb.xdut.vp)))
-    let offset_n = vecmax(abs(v(xtb.xdut.vnf) - v(xtb.xdut.vnr)))
+    let offset_p = vecmax(abs(v(xtb.xdut.xgen.vpf) - v(xtb.xdut.xgen.vp)))
+    let offset_n = vecmax(abs(v(xtb.xdut.xgen.vnf) - v(xtb.xdut.xgen.vnr)))
     let filter_offset_mv = 500 * (offset_p + offset_n + abs(offset_p - offset_n))
     if filter_offset_mv ge 1
       echo "iout_ua = void (unsettled filter nodes, code $code, 27 to $stop C)"

@@ -4,6 +4,9 @@
 * ---------------------------------------------------------------------------
 * tcl/plots.tcl reads wake.dat from the run folder.
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8
@@ -14,7 +17,7 @@ rsupply supply vdd 10
 vpd     pdlevel 0 pwl(0 0 100u 0 100.01u {vdd} 200u {vdd} 200.01u 0)
 rpd     pdlevel pd 1k
 xtrim   trim0 trim1 trim2 trim3 mudgm_trim_drive code={trim}
-xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_generator
 
 * Pins at the middle of their compliance ranges, through ammeters
 vsink0   sink0   0 0.6

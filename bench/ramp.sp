@@ -3,6 +3,9 @@
 *  ramp.sp    settling and kick re-arming on a 10 ms supply ramp
 * ---------------------------------------------------------------------------
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8 ramp=10m
@@ -19,7 +22,7 @@ xtb supply load s0 s1 s2 s3 s4 s5 mudgm_fixture code={trim}
 
 .control
 let ramp = 10e-3
-save v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(supply) v(xtb.xdut.xstart.kick)
+save v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(supply) v(xtb.xdut.xgen.xstart.kick)
 let early = 1e-6 + $&ramp + 50e-6
 let late = 1e-6 + $&ramp + 250e-6
 let stop = late + 1e-6
@@ -44,7 +47,7 @@ foreach k 0 1 2 3 4 5
 end
 
 * Kick rising edges once the rail is inside the operating range
-let high = v(xtb.xdut.xstart.kick) gt (0.5 * v(supply))
+let high = v(xtb.xdut.xgen.xstart.kick) gt (0.5 * v(supply))
 let last = length(high) - 1
 let before = last - 1
 let rising = (high[1,$&last] - high[0,$&before]) gt 0.5

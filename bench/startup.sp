@@ -3,6 +3,9 @@
 *  startup.sp    settling after 1 us and 100 us supply ramps
 * ---------------------------------------------------------------------------
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8 ramp=1u

@@ -15,7 +15,12 @@ set probes {
     i(v.xtb.xsink2.vsense) i(v.xtb.xsink3.vsense)
     i(v.xtb.xsrc0.vsense)  i(v.xtb.xsrc1.vsense)
 }
-set gm_probe @n.xtb.xsrc0.xinput.nsg13_lv_nmos\[gm\]
+# The replica consumer is an lv NMOS for mudgm and an hv NMOS for mudgm_hv.
+if {[info exists env(SIGNOFF_VDDL)]} {
+    set gm_probe @n.xtb.xsrc0.xinput.nsg13_hv_nmos\[gm\]
+} else {
+    set gm_probe @n.xtb.xsrc0.xinput.nsg13_lv_nmos\[gm\]
+}
 
 proc fail {message} {
     puts stderr "trim: $message"
@@ -50,10 +55,25 @@ proc write_deck {name title code control} {
     set path [file join $work $name.sp]
     set channel [open $path w]
     puts $channel $title
+    # The corners of mudgm_hv set vddl, which selects mudgm_hv in the
+    # fixture. ngspice expands both branches of the fixture's .if blocks, so
+    # the other generator's schematic leaves are included as well, and only
+    # those: signoff's netlist holds this generator's.
+    if {[info exists env(SIGNOFF_VDDL)]} {
+        set other mudgm_leaves.spice
+    } else {
+        set other mudgm_hv_leaves.spice
+    }
     foreach include [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
             [file join $root spice mudgm.spice] \
+            [file join $root spice mudgm_hv.spice] \
+            [file join $root build xschem $other] \
             [file join $root bench fixture.spice]] {
         puts $channel ".include [file normalize $include]"
+    }
+    # The fixture's default vddl of 0 must not override the header's.
+    if {[info exists env(SIGNOFF_VDDL)]} {
+        puts $channel ".param vddl=$env(SIGNOFF_VDDL)"
     }
     puts $channel ".options method=gear"
     puts $channel ".param code=$code"
@@ -104,8 +124,8 @@ while code < 16
   alterparam code = \$&code
   reset
   op
-  let offset_p = v(xtb.xdut.vpf) - v(xtb.xdut.vp)
-  let offset_n = v(xtb.xdut.vnf) - v(xtb.xdut.vnr)
+  let offset_p = v(xtb.xdut.xgen.vpf) - v(xtb.xdut.xgen.vp)
+  let offset_n = v(xtb.xdut.xgen.vnf) - v(xtb.xdut.xgen.vnr)
   echo trimrow \$&code $echoed \$&offset_p \$&offset_n
   let code = code + 1
 end

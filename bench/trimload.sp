@@ -3,6 +3,9 @@
 *  trimload.sp    trim code loaded while the generator runs
 * ---------------------------------------------------------------------------
 .include ../spice/mudgm.spice
+.include ../spice/mudgm_hv.spice
+.include ../build/xschem/mudgm_leaves.spice
+.include ../build/xschem/mudgm_hv_leaves.spice
 .include fixture.spice
 
 .param vdd=1.2 trim=8 from=0 to=8
@@ -15,16 +18,16 @@
 .param from3={floor(from / 8)}                     to3={floor(to / 8)}
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 10
-vbit0   bit0 0 pwl(0 {vdd * from0} {step} {vdd * from0} {step + 1n} {vdd * to0})
-vbit1   bit1 0 pwl(0 {vdd * from1} {step} {vdd * from1} {step + 1n} {vdd * to1})
-vbit2   bit2 0 pwl(0 {vdd * from2} {step} {vdd * from2} {step + 1n} {vdd * to2})
-vbit3   bit3 0 pwl(0 {vdd * from3} {step} {vdd * from3} {step + 1n} {vdd * to3})
+vbit0   bit0 0 pwl(0 {vlogic * from0} {step} {vlogic * from0} {step + 1n} {vlogic * to0})
+vbit1   bit1 0 pwl(0 {vlogic * from1} {step} {vlogic * from1} {step + 1n} {vlogic * to1})
+vbit2   bit2 0 pwl(0 {vlogic * from2} {step} {vlogic * from2} {step + 1n} {vlogic * to2})
+vbit3   bit3 0 pwl(0 {vlogic * from3} {step} {vlogic * from3} {step + 1n} {vlogic * to3})
 rbit0   bit0 trim0 1k
 rbit1   bit1 trim1 1k
 rbit2   bit2 trim2 1k
 rbit3   bit3 trim3 1k
 xpd     pd mudgm_pd_low
-xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+xdut    vdd 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_generator
 
 xpins   isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_midpoints
 

@@ -8,15 +8,15 @@ namespace eval mudgm::noise {
     variable tolerance_pct 1.0
 
     # Blocks in the order printed, each with the instance paths it holds.
-    # A path inside xtb.xdut that matches none of these is an error, so a
+    # A path inside xtb.xdut.xgen that matches none of these is an error, so a
     # new device in the generator is never counted as part of the bench.
     variable blocks {
-        core      {^xtb\.xdut\.xcore\.}
-        startup   {^xtb\.xdut\.xstart\.}
-        cascode   {^xtb\.xdut\.(xcas|xbank\.xcpc[0-9]*)\.}
-        filter    {^xtb\.xdut\.xfilt\.}
-        reference {^xtb\.xdut\.xbank\.(xm(pr|prc|nr|nrc|nrd|pdvnrt)|xrsh)\.}
-        output    {^xtb\.xdut\.xbank\.xm(o|oc|po|poc|pdn|pdp)[0-9]+\.}
+        core      {^xtb\.xdut\.xgen\.xcore\.}
+        startup   {^xtb\.xdut\.xgen\.xstart\.}
+        cascode   {^xtb\.xdut\.xgen\.(xcas|xbank\.xcpc[0-9]*)\.}
+        filter    {^xtb\.xdut\.xgen\.xfilt\.}
+        reference {^xtb\.xdut\.xgen\.xbank\.(xm(pr|prc|nr|nrc|nrd|pdvnrt)|xrsh)\.}
+        output    {^xtb\.xdut\.xgen\.xbank\.xm(o|oc|po|poc|pdn|pdp)[0-9]+\.}
         bench     {^xtb\.(?!xdut\.)}
     }
 

@@ -113,14 +113,14 @@ test components-lone {a generator without components stands for itself} -body {
 
 test block-each {one generator of every block} -body {
     lmap name {
-        n.xtb.xdut.xcore.xrb[12].nr1_body\ thermal\ noise
-        n.xtb.xdut.xstart.xmsd1.nsg13_lv_nmos_idid
-        n.xtb.xdut.xcas.xrp.nr1_body\ 1/f\ noise
-        r.xtb.xdut.xfilt.xcn1.r1_thermal
-        n.xtb.xdut.xbank.xmprc.nsg13_lv_pmos_idid
-        n.xtb.xdut.xbank.xmnr.nsg13_lv_nmos_flicker
-        n.xtb.xdut.xbank.xmoc3.nsg13_lv_nmos_idid
-        n.xtb.xdut.xbank.xmpoc1.nsg13_lv_pmos_igs
+        n.xtb.xdut.xgen.xcore.xrb[12].nr1_body\ thermal\ noise
+        n.xtb.xdut.xgen.xstart.xmsd1.nsg13_lv_nmos_idid
+        n.xtb.xdut.xgen.xcas.xrp.nr1_body\ 1/f\ noise
+        r.xtb.xdut.xgen.xfilt.xcn1.r1_thermal
+        n.xtb.xdut.xgen.xbank.xmprc.nsg13_lv_pmos_idid
+        n.xtb.xdut.xgen.xbank.xmnr.nsg13_lv_nmos_flicker
+        n.xtb.xdut.xgen.xbank.xmoc3.nsg13_lv_nmos_idid
+        n.xtb.xdut.xgen.xbank.xmpoc1.nsg13_lv_pmos_igs
         n.xtb.xsink2.xinput.nsg13_lv_pmos_idid
         r.xtb.rsupply_thermal
         r.xtb.xtrim.rbit0_1overf
@@ -129,16 +129,16 @@ test block-each {one generator of every block} -body {
 
 test block-park {power-down devices of the bank in the blocks that they serve} -body {
     lmap name {
-        n.xtb.xdut.xbank.xmpdn2.nsg13_lv_pmos_flicker
-        n.xtb.xdut.xbank.xmpdp1.nsg13_lv_nmos_idid
-        n.xtb.xdut.xbank.xmpdvnrt.nsg13_lv_nmos_idid
-        n.xtb.xdut.xcore.xmpdvp.nsg13_lv_pmos_idid
-        n.xtb.xdut.xfilt.xmpdvnf2.nsg13_lv_nmos_idid
+        n.xtb.xdut.xgen.xbank.xmpdn2.nsg13_lv_pmos_flicker
+        n.xtb.xdut.xgen.xbank.xmpdp1.nsg13_lv_nmos_idid
+        n.xtb.xdut.xgen.xbank.xmpdvnrt.nsg13_lv_nmos_idid
+        n.xtb.xdut.xgen.xcore.xmpdvp.nsg13_lv_pmos_idid
+        n.xtb.xdut.xgen.xfilt.xmpdvnf2.nsg13_lv_nmos_idid
     } {mudgm::noise::block_of $name}
 } -result {output output reference core filter}
 
 test block-unknown-dut {a generator inside the generator but in no block} -body {
-    mudgm::noise::block_of n.xtb.xdut.xbank.xmspare.nsg13_lv_nmos_idid
+    mudgm::noise::block_of n.xtb.xdut.xgen.xbank.xmspare.nsg13_lv_nmos_idid
 } -returnCodes error -match glob -result {*xmspare* belongs to no block*}
 
 test block-top-level {a generator outside the fixture} -body {

@@ -14,7 +14,9 @@
 * leaves vddl at 0 and takes TRIM and PD at {vdd}. signoff's own .param lines
 * come last in a run and override these defaults. ngspice expands the
 * subcircuits of both branches of an .if block before it drops one, so every
-* deck includes the leaves of both generators (see the Makefile).
+* deck includes the leaves of both generators (see the Makefile). mudgm's
+* branch comes first, so its mismatch draws are those of a deck without the
+* variant.
 .param vddl=0
 .param vlogic={vddl > 0 ? vddl : vdd}
 .csparam hv={vddl > 0}
@@ -23,12 +25,12 @@
 * VDDH and VDDL comes from an ideal source at the corner's vddl, whose current
 * the F source draws from "vdd", so a deck's ammeter reads both rails.
 .subckt mudgm_generator vdd vss pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
-.if (vddl > 0)
+.if (vddl == 0)
+xgen  vdd vss pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
+.else
 vvddl vddl vss {vddl}
 fvddl vdd  vss vvddl -1
 xgen  vdd vddl vss pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_hv
-.else
-xgen  vdd vss pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm
 .endif
 .ends
 
@@ -36,7 +38,13 @@ xgen  vdd vss pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mud
 * supply on a pin of its own (vstart) for bench/kick.sp. In mudgm_hv, VDDL
 * feeds only the start-up, so its current is counted on vstart.
 .subckt mudgm_generator_metered vdd vstart vss pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
-.if (vddl > 0)
+.if (vddl == 0)
+xcore  vdd    vss trim0 trim1 trim2 trim3 vcp vp vn awake sleep                   mudgm_core
+xstart vstart vss vp vcp vn pd awake sleep                                      mudgm_start
+xcas   vdd    vss vn vcp awake                                                  mudgm_casbias
+xfilt  vdd    vss vp vpf vnr vnf awake sleep                                    mudgm_filter
+xbank  vdd    vss vp vpf vnf vnr vcp isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 awake sleep mudgm_bank
+.else
 vvddl  vddl   vss {vddl}
 fvddl  vstart vss vvddl -1
 xcore  vdd    vss trim0 trim1 trim2 trim3 vcp vp vn awake sleep                   mudgm_hv_core
@@ -44,12 +52,6 @@ xstart vstart vddl vss vp vcp vn pd awake sleep                                 
 xcas   vdd    vss vn vcp awake                                                  mudgm_hv_casbias
 xfilt  vdd    vss vp vpf vnr vnf awake sleep                                    mudgm_hv_filter
 xbank  vdd    vss vp vpf vnf vnr vcp isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 awake sleep mudgm_hv_bank
-.else
-xcore  vdd    vss trim0 trim1 trim2 trim3 vcp vp vn awake sleep                   mudgm_core
-xstart vstart vss vp vcp vn pd awake sleep                                      mudgm_start
-xcas   vdd    vss vn vcp awake                                                  mudgm_casbias
-xfilt  vdd    vss vp vpf vnr vnf awake sleep                                    mudgm_filter
-xbank  vdd    vss vp vpf vnf vnr vcp isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 awake sleep mudgm_bank
 .endif
 .ends
 
@@ -86,10 +88,10 @@ rlow low pd 1k
 * (1 V per A) for .noise.
 .subckt mudgm_sink_consumer pin load sense
 vsense near pin 0
-.if (vddl > 0)
-xinput near near load load sg13_hv_pmos w=40u l=1u ng=4
-.else
+.if (vddl == 0)
 xinput near near load load sg13_lv_pmos w=20u l=1u ng=2
+.else
+xinput near near load load sg13_hv_pmos w=40u l=1u ng=4
 .endif
 cwire  near 0 1p
 hsense sense 0 vsense 1
@@ -97,10 +99,10 @@ hsense sense 0 vsense 1
 
 .subckt mudgm_source_consumer pin sense
 vsense pin near 0
-.if (vddl > 0)
-xinput near near 0 0 sg13_hv_nmos w=20u l=1u ng=2
-.else
+.if (vddl == 0)
 xinput near near 0 0 sg13_lv_nmos w=10u l=1u ng=2
+.else
+xinput near near 0 0 sg13_hv_nmos w=20u l=1u ng=2
 .endif
 cwire  near 0 1p
 hsense sense 0 vsense 1

@@ -1,0 +1,4 @@
+* An hv device with one node missing
+.subckt top vdd vss g
+XM1 g vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+.ends

@@ -15,7 +15,7 @@ as the PMOS gate capacitors} 400 -470 0 0 0.25 0.25 {}
 T {Four 42u x 42u MIM units, about 10.6 pF a section, hold the
 kT/C tail and the core noise above 10 kHz within budget} 600 -620 0 0 0.25 0.25 {}
 T {RP 86u and RN 70u of rhigh with the gate load (2.2 pF of
-MPO0, MPO1 and 5.4 pF of MO0 to MO3) give 3.6 us typical
+MPO0, MPO1 and 4.8 pF of MO0 to MO3) give 3.6 us typical
 and 5.1 us slow, short enough for start-up} 600 -560 0 0 0.25 0.25 {}
 T {Output NMOS gate filter,
 capacitor to vss} 1240 -180 0 0 0.3 0.3 {}

@@ -24,13 +24,13 @@ with cascodes MOC0 to MOC3 on vnrt} 660 -300 0 0 0.3 0.3 {}
 T {MNR and MO0 to MO3 are 72u/6u: gm/Id 9 at tt, and
 432 um2 each for a pair sigma near 0.4 %. The sinks
 sit at the reference's Vds, and the hv NMOS moves
-under 0.6 % from 0.75 V down to 0.5 V, so the low
+about 0.6 % from 0.75 V down to 0.5 V, so the low
 end of compliance needs no lower n0} 660 -1140 0 0 0.25 0.25 {}
 T {MOC0 to MOC3 are 100u/2u and MNRC with MNRD 90u+20u/2u,
 one current density, so n0 to n3 sit at vnr and the
 sinks copy MNR at its own Vds} 660 -1000 0 0 0.25 0.25 {}
 T {MPR, MPO0 and MPO1 are the MP1 unit, 120u/3u: gm/Id
-9.2 and 360 um2 for a pair sigma near 0.3 %. Their
+9.1 and 360 um2 for a pair sigma near 0.3 %. Their
 cascodes are the MPC1 unit, 120u/0.5u, whose low knee
 keeps the sources within 1 % up to 2.37 V} 1720 -1140 0 0 0.25 0.25 {}
 T {Two sources, MPO0 and MPO1 on vpf

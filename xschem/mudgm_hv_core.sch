@@ -8,9 +8,9 @@ T {--------------------------------------------------------------
  mudgm_hv_core.sch    beta-multiplier core on hv devices
 --------------------------------------------------------------} 0 -1100 0 0 0.4 0.4 {}
 T {1:1 mirror 120u/3u in 10 um fingers, the unit
-of every output PMOS. gm/Id 9.2 at tt, and its
+of every output PMOS. gm/Id 9.1 at tt, and its
 Vsd of 0.36 to 0.53 V clears the 0.25 V knee} 920 -780 0 0 0.3 0.3 {}
-T {Cascodes 120u/0.5u at gm/Id 17, so MPC2 keeps
+T {Cascodes 120u/0.5u at gm/Id 18, so MPC2 keeps
 a knee below its 0.22 V at fast, where Vsg(MP2)
 falls to 0.74 V. The MP2 diode closes through MPC2.} 920 -660 0 0 0.3 0.3 {}
 T {MNC1 is a quarter of MN1 and lifts vn,
@@ -18,7 +18,7 @@ so MN2 sees about the Vds of MN1} 0 -540 0 0 0.3 0.3 {}
 T {MNC2 as MN1. It holds node c near
 vn - Vgs, so MN2 does not see vdd} 920 -540 0 0 0.3 0.3 {}
 T {K = 4, four separate MN1 units. 160u/1u puts MN1
-at gm/Id 22 at tt (18 at fast), the weak end of
+at gm/Id 21 at tt (16 at fast), the weak end of
 moderate inversion, so the current follows T
 close to the weak-inversion law} 940 -300 0 0 0.3 0.3 {}
 T {Rs, 56 rppd units of 5u x 0.6u

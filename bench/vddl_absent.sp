@@ -54,14 +54,16 @@ let sleep_pct = 100 * abs(sleep_highest)
 print awake_pct
 print sleep_pct
 
-* Each output 50 us after the ramp, at code 0, against 250 us after it
+* Each output 50 us after the ramp, at code 0, against 250 us after it.
+* Code 0 gives 0.83 of the code-8 current, whose floor is 16 uA (row
+* function), so a live generator carries at least 13 uA here.
 foreach meter xpins.vsink0 xpins.vsink1 xpins.vsink2 xpins.vsink3 xpins.vsource0 xpins.vsource1
   meas tran early_a find i(v.$meter) at=$&early
   meas tran late_a find i(v.$meter) at=$&late
   let iout_ua = 1e6 * early_a
   print iout_ua
-  if late_a lt 16e-6
-    echo "settle_pct = void (the output is below 16 uA 250 us after the ramp)"
+  if late_a lt 13e-6
+    echo "settle_pct = void (the output is below 13 uA 250 us after the ramp)"
   else
     let settle_pct = 100 * abs(early_a / late_a - 1)
     print settle_pct

@@ -19,18 +19,18 @@ C {opin.sym} 260 -730 0 0 {name=p8 lab=awake}
 C {opin.sym} 260 -700 0 0 {name=p9 lab=sleep}
 
 T {Sense copy at a quarter of the core
-current. MSP is a quarter of MP1 (164u/1.5u)
-and MSPC a quarter of MPC1 (110u/0.5u), so
+current. MSP is a quarter of MP1 (120u/3u)
+and MSPC a quarter of MPC1 (120u/0.5u), so
 the copy sits at the core's own Vsd. At ff,
 0 C, 3.63 V and code 0 it carries 6.6 times
 the chain's current with wcs resistors and
 8.1 times with bcs, with the loop running} 40 -720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -640 0 0 {name=MSP l=1.5u w=41u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -640 0 0 {name=MSP l=3u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -670 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 580 -640 0 0 {name=l2 lab=vp}
 C {lab_pin.sym} 620 -610 0 1 {name=l3 lab=c}
 C {lab_pin.sym} 620 -640 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -520 0 0 {name=MSPC l=0.5u w=27.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -520 0 0 {name=MSPC l=0.5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -550 0 1 {name=l5 lab=c}
 C {lab_pin.sym} 580 -520 0 0 {name=l6 lab=vcp}
 C {lab_pin.sym} 620 -490 0 1 {name=l7 lab=sense}

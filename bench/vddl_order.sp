@@ -36,7 +36,9 @@ xpd     pd mudgm_pd_low
 xdut    vddh vddl 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_hv
 xpins   isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_midpoints
 
-.options method=gear reltol=1e-4
+* Backward Euler. With second-order gear, 5 of 30 mismatch samples stopped
+* on "timestep too small" at node vddh while the shifter resolved mid-ramp.
+.options method=gear maxord=1 reltol=1e-4
 .csparam high_start={high_start}
 .csparam low_start={low_start}
 

@@ -485,3 +485,95 @@ and vpf from VSS to VDD lowers it only to 2.60 uA/V. The fix is in the
 filter's drawing (a vdd-shielded vpf crossing and a vdd guard between the
 columns) and is not made yet, so the crossing stands in signoff/pending.
 The CI corners meet the row (at most 1.75 uA/V, at fast).
+
+34. The hv first cut carried the lv sizes
+=========================================
+
+The first mudgm_hv leaves were mudgm's with sg13_hv devices swapped in at
+the same sizes. The dc bench gave 26.8 uA from the all-off state at tt and
+code 8, and the operating point from the starved state stopped on
+"Transient op failed, timestep too small". The hv devices need about twice
+the lv overdrive at a third of the oxide capacitance, so the lv sizes put
+the core far from 20 uA. The fix was a design of its own: 160u/1u NMOS units
+at gm/Id 21 (tt), a 120u/3u PMOS mirror at gm/Id 9 and a cascode bias whose
+drop sets 0.36 to 0.53 V across the PMOS mirrors.
+
+35. The hv core gave 17.3 uA with mudgm's Rs unit
+=================================================
+
+With the 160u/1u NMOS units and mudgm's rppd unit of 5u x 0.73u, the core
+gave 17.3 uA at tt and code 8 (schematic). The hv NMOS at gm/Id 21 sits
+further from weak inversion than the lv pair, so the same Rs sets less
+current. The unit was shortened to 5u x 0.6u (about 45 ohm), which gives
+20.37 uA and keeps the 56-unit string and its trim segments that the model
+counts.
+
+36. A fast mismatch sample lost its operating point
+===================================================
+
+With the new core and the first-cut start-up, sample 29 of 30 at fast had
+no operating point: gmin stepping failed, source stepping left NaN on the
+Rs nodes, and the transient fallback stopped on "timestep too small". The
+start-up's sense copy (41u/1.5u and 27.5u/0.5u) no longer copied the core's
+new MP1 and MPC1, so it sat at another Vsd and its cascode starved. With the
+copy at a quarter of MP1 (30u/3u) and MPC1 (30u/0.5u), 40 of 40 fixed seeds
+converge at tt and at fast.
+
+37. The first level shifter drew 10.6 uA with PD high
+=====================================================
+
+The first PD shifter carried an always-on pull-down (hv 0.3u/10u, gate on
+VDDH) on its output pdh. Its loads were 0.3u/4u, so the pull-down
+out-pulled MSHP2 with PD high and the latch sat half-flipped, drawing
+10.6 uA at tt against the 1 uA power-down row. The pull-down MSHK now takes
+the latch's other node (active) on its gate, so it conducts only while pdh
+is already low, and the loads are 0.3u/10u against 2u/0.45u inputs (16 to 1
+at ss, 0 C, VDDL 1.08 V and VDDH 3.63 V). With PD high the supply current is
+0.06 nA at tt and 7.7 nA at fast. A VDDH ramp without VDDL lifts active
+through MSHP1 and so sets PD low. A dip of VDDL with PD high leaves the
+latch holding PD high, so the outputs stay off through the dip and follow
+PD once VDDL returns (rows vddl_dip_off and vddl_dip_wake).
+
+38. A trim drive put -8 V on the trim pins
+==========================================
+
+The first VDDL benches drove each trim bit from a B source whose
+expression held a brace parameter expression. ngspice pastes a {...}
+expression into a B-source expression without parentheses, so the bit
+weight bound wrongly and the pins sat at -8, -4 and -2 V at code 8. Each
+bit is now its own .param, and the B source multiplies the rail by that
+single parameter.
+
+39. A chain device saw 4.28 V at fast
+=====================================
+
+With every device of the start-up's 24-device chain gated by awake, the
+channel charge of the chain pulled its inner nodes to -0.65 V when PD rose,
+while sense went to VDDH, so MSD1 saw 4.28 V from drain to source at fast.
+Only MSD1 now takes awake, and MSD2 to MSD24 have their gates on VDDH. The
+largest drain-source voltage in the chain is now VDDH.
+
+40. Code 0 without VDDL runs below 16 uA at slow
+================================================
+
+The VDDL-absent row first asked for 16 uA at code 0. At slow, code 8 gives
+17.26 uA and code 0 gives 0.83 of that, 14.40 uA, so the row failed on a
+live generator. The floor of the row is now 13 uA, 0.83 of the 16 uA that
+row function holds at code 8, which still parts a live generator from the
+dead state (a few nA) and the starved state (about 1 uA). The planted fault
+shifter_pulldown_side still gives 3e-8 uA there.
+
+41. One deck for two generators
+===============================
+
+The shared decks first chose the generator with an .if block on the
+corner's vddl. In a run of mudgm_hv, ngspice stopped on "unknown subckt"
+for mudgm_core: it expands the subcircuits of both branches before it drops
+the false one, and a run of one configuration holds only its own leaves.
+Every deck therefore includes the schematic leaves of both generators
+(build/xschem/mudgm_leaves.spice and mudgm_hv_leaves.spice), of which
+signoff replaces those its configuration lists. The dead branch also drew
+mismatch samples, which moved mudgm's 30-sample sigmas from 0.589 to
+0.518 % between sinks. mudgm's branch now comes first in each block, so its
+draws are those of a deck without the variant (0.588 %), and every other
+figure of mudgm moved by less than 0.05 % at tt.

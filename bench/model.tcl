@@ -11,7 +11,6 @@ source [file join $root tcl spice_results.tcl]
 # 14 uA at slow, so the 16 uA guard of the locked-code benches does not apply.
 set dead_a      5e-6
 set unsettled_v 1e-3
-set supplies    {1.08 1.2 1.32}
 set probes {
     i(v.xtb.xsink0.vsense) i(v.xtb.xsink1.vsense)
     i(v.xtb.xsink2.vsense) i(v.xtb.xsink3.vsense)
@@ -47,8 +46,19 @@ foreach tool {ngspice iverilog vvp verilator} {
 set work [file normalize $env(SIGNOFF_DIR)]
 file mkdir $work
 
-# The supply sweep steps by 120 mV from the end nearer the corner's supply,
-# so the corner's own supply must be one of its points.
+# The corners of mudgm_hv set vddl, and the fit and the grid then take its
+# VDDH range.
+if {[info exists env(SIGNOFF_VDDL)]} {
+    set variant mudgm_hv
+} else {
+    set variant mudgm
+}
+set supplies [mudgm::model::select $variant]
+lassign $supplies low nominal high
+
+# The supply sweep steps from the end nearer the corner's supply to the
+# other through the nominal supply, so the corner's own supply must be one of
+# its points.
 set vnom $env(SIGNOFF_VDD)
 set found 0
 foreach vdd $supplies {
@@ -60,10 +70,11 @@ foreach vdd $supplies {
 if {!$found} {
     fail "corner supply \"$env(SIGNOFF_VDD)\" V is not one of $supplies"
 }
-if {$vnom > 1.2} {
-    set sweep "1.32 1.08 -0.12"
+set step [format %.4g [expr {$nominal - $low}]]
+if {$vnom > $nominal} {
+    set sweep "$high $low -$step"
 } else {
-    set sweep "1.08 1.32 0.12"
+    set sweep "$low $high $step"
 }
 set context "corner $env(SIGNOFF_CORNER), process $env(SIGNOFF_PROCESS)"
 
@@ -75,10 +86,10 @@ set context "corner $env(SIGNOFF_CORNER), process $env(SIGNOFF_PROCESS)"
 # solves it, and walks out to 110 C and down to 0 C in steps. The load of
 # the sink consumers follows the swept supply.
 proc write_deck {name codes} {
-    global env root work probes sweep context supplies
+    global env root work probes sweep context supplies variant
     set path [file join $work $name.sp]
     set channel [open $path w]
-    puts $channel "mudgm model points, $context"
+    puts $channel "$variant model points, $context"
     # The corners of mudgm_hv set vddl, which selects mudgm_hv in the
     # fixture. ngspice expands both branches of the fixture's .if blocks, so
     # the other generator's schematic leaves are included as well, and only

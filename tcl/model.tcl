@@ -12,9 +12,31 @@ namespace eval mudgm::model {
     variable codes      {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     variable celsius    {0 27 110}
     variable supplies   {1.08 1.32}
+    # Each generator's supply range, low, nominal and high
+    variable variants {
+        mudgm    {1.08 1.2 1.32}
+        mudgm_hv {2.97 3.3 3.63}
+    }
     # Temperature and supply tolerances when a point is looked up
     variable celsius_tol 1e-3
     variable vdd_tol     1e-4
+}
+
+# ---------------------------------------------------------------------------
+#  Generator variant
+# ---------------------------------------------------------------------------
+
+# Takes the supply ends of the fit and the grid from the variant's range and
+# returns its three supplies.
+proc mudgm::model::select {variant} {
+    variable variants
+    variable supplies
+    if {![dict exists $variants $variant]} {
+        error "generator \"$variant\" is none of [join [dict keys $variants] {, }]"
+    }
+    set range [dict get $variants $variant]
+    set supplies [list [lindex $range 0] [lindex $range end]]
+    return $range
 }
 
 # ---------------------------------------------------------------------------

@@ -102,6 +102,60 @@ test fit-empty {an empty set is refused} -body {
 } -returnCodes error -result {fitting run is empty}
 
 # ---------------------------------------------------------------------------
+#  select
+# ---------------------------------------------------------------------------
+# model_fit_hv.txt holds the fitting set of mudgm_hv with sinks of 20 uA,
+# a = 1.3, b = 1.5, s = 0.004 /V and sources of 19.8 uA, a = 1.28, b = 1.45,
+# s = 0.006 /V at 3.3 V. Every test that selects mudgm_hv selects mudgm again
+# in its cleanup, so the tests around it keep the 1.2 V range.
+
+test select-ranges {the supplies of each generator} -body {
+    list [mudgm::model::select mudgm_hv] [mudgm::model::select mudgm]
+} -result {{2.97 3.3 3.63} {1.08 1.2 1.32}}
+
+test select-unknown {an unknown generator is refused} -body {
+    mudgm::model::select mudgm_5v
+} -returnCodes error -result {generator "mudgm_5v" is none of mudgm, mudgm_hv}
+
+test select-unknown-keeps {a refused generator leaves the range as it was} -body {
+    catch {mudgm::model::select mudgm_5v}
+    set grid [mudgm::model::grid]
+    list [lindex $grid 0] [lindex $grid end]
+} -result {{0 1.08 0} {15 1.32 110}}
+
+test select-grid-hv {the grid takes VDDH's ends} -setup {
+    mudgm::model::select mudgm_hv
+} -body {
+    set grid [mudgm::model::grid]
+    list [llength $grid] [lindex $grid 0] [lindex $grid end]
+} -cleanup {
+    mudgm::model::select mudgm
+} -result {96 {0 2.97 0} {15 3.63 110}}
+
+test fit-hv {the fit of mudgm_hv returns its known figures} -setup {
+    mudgm::model::select mudgm_hv
+} -body {
+    set table [mudgm::model::read_table [case model_fit_hv.txt] 9]
+    dict values [mudgm::model::fit $table 3.3]
+} -cleanup {
+    mudgm::model::select mudgm
+} -match close -result {3.3 20e-6 1.3 1.5 0.004 19.8e-6 1.28 1.45 0.006}
+
+test law-hv {law of mudgm_hv at code 4, 110 C and 2.97 V} -setup {
+    mudgm::model::select mudgm_hv
+} -body {
+    set table [mudgm::model::read_table [case model_fit_hv.txt] 9]
+    lrange [mudgm::model::law [mudgm::model::fit $table 3.3] 4 110 2.97] 3 4
+} -cleanup {
+    mudgm::model::select mudgm
+} -match close -result {2.596040e-05 2.541284e-05}
+
+test fit-hv-range {the hv fitting set misses the 1.2 V range's ends} -body {
+    set table [mudgm::model::read_table [case model_fit_hv.txt] 9]
+    mudgm::model::fit $table 3.3
+} -returnCodes error -result {fitting run has no point at code 8, 27 C and 1.08 V}
+
+# ---------------------------------------------------------------------------
 #  judge
 # ---------------------------------------------------------------------------
 

@@ -10,9 +10,9 @@ set work [file join $root build tests model_dead]
 
 # In place of the start-up, 1 ohm clamps hold vp at vdd and vn at vss, and
 # awake and sleep at their levels with PD low, so every output stays in the
-# all-off state. The header stands in for the one
-# of the tt corner.
-proc deadCase {} {
+# all-off state. The header stands in for the one of the tt corner, which
+# sets vddl for mudgm_hv.
+proc deadCase {variant} {
     global env root work
     file delete -force $work
     file mkdir $work
@@ -25,16 +25,24 @@ proc deadCase {} {
         puts $channel ".lib [file join $models models $file] $section"
     }
     puts $channel ".temp 27"
-    puts $channel ".param vdd=1.2 trim=8"
+    if {$variant eq "mudgm_hv"} {
+        puts $channel ".param vdd=3.3 trim=8 vddl=1.2"
+        set prefix mudgm_hv
+        set ports "vdd vddl vss vp vcp vn pd awake sleep"
+    } else {
+        puts $channel ".param vdd=1.2 trim=8"
+        set prefix mudgm
+        set ports "vdd vss vp vcp vn pd awake sleep"
+    }
     close $channel
 
     set channel [open [file join $work cells.spice] w]
-    foreach cell {mudgm_core mudgm_casbias mudgm_filter mudgm_bank} {
-        set netlist [open [file join $root build xschem $cell.spice] r]
+    foreach cell {core casbias filter bank} {
+        set netlist [open [file join $root build xschem ${prefix}_$cell.spice] r]
         puts $channel [read $netlist]
         close $netlist
     }
-    puts $channel ".subckt mudgm_start vdd vss vp vcp vn pd awake sleep"
+    puts $channel ".subckt ${prefix}_start $ports"
     puts $channel "rclamp_p vp vdd 1"
     puts $channel "rclamp_n vn vss 1"
     puts $channel "rawake awake vdd 1"
@@ -43,26 +51,48 @@ proc deadCase {} {
     close $channel
 }
 
-# Runs the model bench on the case and returns whether it exited non-zero,
-# with what it wrote to stderr.
-proc runBench {} {
+# Runs the model bench on the case with the given environment and returns
+# whether it exited non-zero, with what it wrote to stderr. The variables
+# are set for the one run and then restored.
+proc runBench {variant args} {
     global env root work
-    set saved [array get env]
-    array set env [list \
+    set settings [list \
         SIGNOFF_HEADER     [file join $work header.spice] \
         SIGNOFF_NETLIST    [file join $work cells.spice] \
         SIGNOFF_DIR        [file join $work run] \
         SIGNOFF_VDD        1.2 \
+        SIGNOFF_VDDL       "" \
         SIGNOFF_CORNER     tt \
         SIGNOFF_PROCESS    tt \
         SPICE_USERINIT_DIR $work \
         PDK                ihp-sg13g2]
+    if {$variant eq "mudgm_hv"} {
+        dict set settings SIGNOFF_VDD 3.3
+        dict set settings SIGNOFF_VDDL 1.2
+    }
+    set settings [dict merge $settings $args]
+    set saved {}
+    dict for {name value} $settings {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
+        if {$value eq ""} {
+            unset -nocomplain env($name)
+        } else {
+            set env($name) $value
+        }
+    }
     cd $root
     set refused [catch {
         exec tclsh [file join $root bench model.tcl] 2> [file join $work stderr.txt]
     }]
-    array unset env
-    array set env $saved
+    dict for {name value} $settings {
+        if {[dict exists $saved $name]} {
+            set env($name) [dict get $saved $name]
+        } else {
+            unset -nocomplain env($name)
+        }
+    }
     set channel [open [file join $work stderr.txt] r]
     set text [read $channel]
     close $channel
@@ -70,11 +100,26 @@ proc runBench {} {
 }
 
 test model-dead {every point of a dead generator is voided} -setup {
-    deadCase
+    deadCase mudgm
 } -body {
-    lassign [runBench] refused text
+    lassign [runBench mudgm] refused text
     list $refused [regexp {fit\.log: 63 void points} $text] \
         [regexp -all -line {^code [0-9]+ at .* C and .* V: output 0 carries} $text]
 } -result {1 1 63}
+
+test model-dead-hv {every point of a dead mudgm_hv is voided over its VDDH range} -setup {
+    deadCase mudgm_hv
+} -body {
+    lassign [runBench mudgm_hv] refused text
+    list $refused [regexp {fit\.log: 63 void points} $text] \
+        [regexp -all -line {^code [0-9]+ at .* C and (2\.97|3\.3|3\.63) V: output 0 carries} $text]
+} -result {1 1 63}
+
+test model-supply-hv {a corner of mudgm_hv at a 1.2 V supply is refused} -setup {
+    deadCase mudgm_hv
+} -body {
+    lassign [runBench mudgm_hv SIGNOFF_VDD 1.2] refused text
+    list $refused [string trim $text]
+} -result {1 {model: corner supply "1.2" V is not one of 2.97 3.3 3.63}}
 
 cleanupTests

@@ -5,95 +5,190 @@
 
 source [file join [file dirname [info script]] runs.tcl]
 
-set config   bench/crossings.toml
-set record   runs/crossings.txt
-set corners  {slow_bcs fast_wcs fast_low slow_hot}
-set benches  {dc noise supply compliance startup kick filter loop psr}
+if {[catch {mudgm::runs::variant $argv} variant]} {
+    fail $variant
+}
 
-# The park switches' contest with the core is hardest slow and hot, so the
-# power-down benches run there as well, at the slow corner's code of the
-# limits file. Their supply current has no row at a crossing and is judged
-# against the hot leakage floor of row pd_supply_fast.
-set parked   {slow_hot 11}
+set plain     {dc noise supply compliance startup kick filter loop psr}
 set powerdown {pd pd_ramp pd_brownout}
-set hot_floor_ua 15
+
+# ---------------------------------------------------------------------------
+#  Crossings of each generator
+# ---------------------------------------------------------------------------
+# A run is a corner, its code and its benches. The code "picked" is the one
+# that the trim bench picks at the corner's process, resistors and supply at
+# 27 C, before the benches run. Each limit is a bench figure that no row
+# judges at a crossing, with its bound.
+
+switch $variant {
+    mudgm {
+        set config  bench/crossings.toml
+        set record  runs/crossings.txt
+        set netlist [list "The core extracted with wire resistance and capacitance, the start-up," \
+            "cascode bias, filter and bank with capacitance only."]
+        # The park switches' contest with the core is hardest slow and hot,
+        # so the power-down benches run there as well, at the slow corner's
+        # code of the limits file. Their supply current is judged against the
+        # hot leakage floor of row pd_supply_fast.
+        set runs [list \
+            slow_bcs picked $plain \
+            fast_wcs picked $plain \
+            fast_low picked $plain \
+            slow_hot picked $plain \
+            slow_hot 11     $powerdown]
+        set limits {
+            pd          idd_ua max 15
+            pd_brownout idd_ua max 15
+        }
+        set shown   {}
+        set unbound {psr_1mhz gm_temperature pd_supply pd_brownout_supply}
+    }
+    mudgm_hv {
+        set config  bench/crossings_hv.toml
+        set record  runs/crossings_hv.txt
+        set netlist [list "Schematic netlists of the five leaves."]
+        # The VDDL sequencing decks are found by name in the configuration.
+        if {[catch {mudgm::runs::entries signoff/mudgm_hv.toml bench} benches]} {
+            fail $benches
+        }
+        set sequencing [lsearch -all -inline $benches vddl_*]
+        if {[llength $sequencing] == 0} {
+            fail "signoff/mudgm_hv.toml has no vddl_* bench for the shifter crossing"
+        }
+        # slow_hot trims at ss, wcs and 2.97 V like the slow corner, so its
+        # power-down benches run at the slow corner's code. The release
+        # crossing runs at code 0 and with wcs resistors, where the core
+        # current and so the sense copy's current are smallest against the
+        # strongest pull-down chain.
+        set runs [list \
+            slow_bcs     picked $plain \
+            fast_wcs     picked $plain \
+            slow_hot     picked [concat $plain $powerdown] \
+            fast_release 0      {kick startup release} \
+            slow_shifter picked [concat {pd pd_ramp} $sequencing]]
+        set limits {
+            pd          idd_ua        max 1
+            pd_brownout idd_ua        max 1
+            release     release_ratio min 2
+        }
+        set shown   [concat release $sequencing]
+        set unbound {psr_1mhz gm_temperature}
+    }
+}
+
+# Corners and benches are checked before the first run.
+set corners {}
+set wanted  {trim}
+foreach {corner code benches} $runs {
+    lappend corners $corner
+    lappend wanted {*}$benches
+}
+if {[catch {
+    mudgm::runs::require $config corner [lsort -unique $corners]
+    mudgm::runs::require $config bench [lsort -unique $wanted]
+} message]} {
+    fail $message
+}
 
 # Runs signoff sim and returns what it printed. It exits non-zero where a row
-# is missed, which is recorded, so only a run that printed no row stops here.
-proc sim {arguments} {
-    catch {exec signoff sim {*}$arguments 2>@1} output
-    if {![regexp -line {^row } $output]} {
-        fail "signoff sim $arguments printed no row:\n$output"
+# is missed, which is recorded, so only a bench that printed no figures stops
+# here.
+proc sim {corner code benches} {
+    global config
+    catch {exec signoff sim $config {*}$benches --corner $corner --at trim=$code 2>@1} output
+    set printed {}
+    foreach bench $benches {
+        if {[catch {mudgm::runs::bench_lines $output $bench $corner} found]} {
+            fail "$found (signoff sim $config $bench --corner $corner --at trim=$code):\n$output"
+        }
+        dict set printed $bench $found
     }
-    return $output
+    return [list $output $printed]
 }
 
 # ---------------------------------------------------------------------------
-#  Trim search at 27 C, then every bench at the picked code
+#  Runs
 # ---------------------------------------------------------------------------
 
-set lines [list "Generated by make crossings (tcl/crossings.tcl) from $config." \
-    "The core extracted with wire resistance and capacitance, the start-up," \
-    "cascode bias, filter and bank with capacitance only. Each" \
-    "crossing is trimmed at 27 C first, and its benches then run at the picked" \
-    "code. The row lines are signoff sim's own." ""]
+# A record from an earlier run is removed first, so that a failed run leaves
+# none behind.
+file delete $record
 
-foreach corner $corners {
-    lassign [picked_code $config $corner] code output
-    lappend lines "$corner: trim code $code picked at 27 C"
-    foreach line [split $output \n] {
-        if {[string match "row *" $line]} {
-            lappend lines "  $line"
+set lines [list "Generated by make crossings (tcl/crossings.tcl $variant) from $config." \
+    {*}$netlist "Each crossing is trimmed at 27 C first unless its code is given, and its" \
+    "benches then run at that code. The row lines are signoff sim's own." ""]
+set breaches {}
+set previous ""
+
+foreach {corner code benches} $runs {
+    if {$corner ne $previous} {
+        if {$previous ne ""} {
+            lappend lines ""
         }
+        set previous $corner
+        if {$code eq "picked"} {
+            lassign [picked_code $config $corner] code output
+            set picked($corner) $code
+            lappend lines "$corner: trim code $code picked at 27 C"
+            foreach line [split $output \n] {
+                if {[string match "row *" $line]} {
+                    lappend lines "  $line"
+                }
+            }
+        } else {
+            lappend lines "$corner: code $code"
+        }
+    } else {
+        if {$code eq "picked"} {
+            set code $picked($corner)
+        }
+        lappend lines "  [join $benches {, }] at code $code"
     }
 
-    set output [sim [list $config {*}$benches --corner $corner --at trim=$code]]
+    lassign [sim $corner $code $benches] output printed
+    dict for {bench found} $printed {
+        if {$bench in $shown} {
+            foreach line $found {
+                lappend lines "  $line"
+            }
+        }
+    }
+    foreach {bench figure bound limit} $limits {
+        if {$bench ni $benches} {
+            continue
+        }
+        foreach line [dict get $printed $bench] {
+            if {[catch {mudgm::runs::figure $line $figure} values]} {
+                fail "$corner: $values"
+            }
+            lappend lines "  $bench $figure: [join $values ..]"
+            foreach value $values {
+                if {($bound eq "max" && $value > $limit)
+                        || ($bound eq "min" && $value < $limit)} {
+                    set breach "$bench $figure $value at $corner, $bound $limit"
+                    lappend lines "  breach: $breach"
+                    lappend breaches $breach
+                }
+            }
+        }
+    }
     foreach line [split $output \n] {
         if {[string match "row *" $line] && ![string match "row function_tt,*" $line]} {
             lappend lines "  $line"
         }
     }
-
-    if {[dict exists $parked $corner]} {
-        set code [dict get $parked $corner]
-        lappend lines "  power-down benches at code $code"
-        set output [sim [list $config {*}$powerdown --corner $corner --at trim=$code]]
-        set supplies {}
-        foreach line [split $output \n] {
-            if {[regexp {^(pd|pd_brownout) .*idd_ua=([^,]+)} $line -> bench figure]} {
-                # One value, or the range of several as low..high
-                set idd [lindex [string map {.. " "} $figure] end]
-                if {![string is double -strict $idd]} {
-                    fail "unread supply current in: $line"
-                }
-                lappend lines "  $bench supply current with PD high: $figure uA"
-                lappend supplies $idd
-            } elseif {[string match "row *" $line]} {
-                lappend lines "  $line"
-            }
-        }
-        if {[llength $supplies] == 0} {
-            fail "no power-down supply current at $corner:\n$output"
-        }
-        foreach idd $supplies {
-            if {$idd > $hot_floor_ua} {
-                lappend lines "  supply current with PD high over $hot_floor_ua uA: $idd uA"
-            }
-        }
-    }
-    lappend lines ""
 }
+lappend lines ""
 
 write_record $record $lines
 
-# A missed binding row or a supply over the floor is recorded above and
-# fails the target. The stretch rows bind nothing, and the power-down
-# supply rows of tt and slow give way to the hot floor above.
-set unbound {psr_1mhz gm_temperature pd_supply pd_brownout_supply}
+# A missed binding row or a breached limit is recorded above and fails the
+# target. The stretch rows bind nothing, and for mudgm the power-down supply
+# rows of tt and slow give way to the hot floor above.
+if {[llength $breaches] > 0} {
+    fail "[lindex $breaches 0] at a crossing; see $record"
+}
 foreach line $lines {
-    if {[string match "  supply current with PD high over*" $line]} {
-        fail "[string trim $line] at a crossing; see $record"
-    }
     if {[regexp {^  row (\w+), (missed|not measured)} $line -> row]
             && $row ni $unbound} {
         fail "row $row is not met at a crossing; see $record"

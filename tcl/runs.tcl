@@ -2,6 +2,10 @@
 #  runs.tcl    shared steps of the recorded longer runs
 # ---------------------------------------------------------------------------
 
+namespace eval mudgm::runs {
+    variable variants {mudgm mudgm_hv}
+}
+
 proc fail {message} {
     puts stderr "[file rootname [file tail $::argv0]]: $message"
     exit 1
@@ -32,4 +36,138 @@ proc write_record {path lines} {
     puts -nonewline $channel [join $lines \n]
     close $channel
     puts [join $lines \n]
+}
+
+# ---------------------------------------------------------------------------
+#  Generator variant
+# ---------------------------------------------------------------------------
+
+# The generator that a run serves, named by its only argument, mudgm where
+# none is given
+proc mudgm::runs::variant {arguments} {
+    variable variants
+    if {[llength $arguments] == 0} {
+        return mudgm
+    }
+    if {[llength $arguments] > 1} {
+        error "one generator expected, got \"[join $arguments]\""
+    }
+    set variant [lindex $arguments 0]
+    if {$variant ni $variants} {
+        error "generator \"$variant\" is none of [join $variants {, }]"
+    }
+    return $variant
+}
+
+# ---------------------------------------------------------------------------
+#  Configuration entries
+# ---------------------------------------------------------------------------
+
+# Returns the names of every [[table]] entry (corner, bench) in a signoff
+# configuration and the files that it includes, in the order read. Include
+# paths are taken from the project's root, as signoff takes them.
+proc mudgm::runs::entries {config table {seen {}}} {
+    if {$config in $seen} {
+        error "$config includes itself"
+    }
+    lappend seen $config
+    if {![file isfile $config] || ![file readable $config]} {
+        error "configuration $config is missing or unreadable"
+    }
+    set channel [open $config]
+    set text [read $channel]
+    close $channel
+
+    set names {}
+    set section ""
+    set open 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[?\s*([\w.]+)\s*\]\]?$} $line -> header]} {
+            if {$open} {
+                error "$config: the \[\[$table\]\] entry above line $number has no name"
+            }
+            set section $header
+            set open [expr {$section eq $table && [string match {\[\[*} $line]}]
+            continue
+        }
+        if {$section eq "" && [regexp {^include\s*=\s*(.*)$} $line -> value]} {
+            set paths [regexp -all -inline {"[^"]*"} $value]
+            if {[llength $paths] == 0} {
+                error "$config line $number: include names no file"
+            }
+            foreach path $paths {
+                lappend names {*}[entries [string trim $path \"] $table $seen]
+            }
+            continue
+        }
+        if {$open && [regexp {^name\s*=\s*(.*)$} $line -> value]} {
+            if {![regexp {^"([^"]+)"$} $value -> name]} {
+                error "$config line $number: the name $value is not a quoted string"
+            }
+            if {$name in $names} {
+                error "$config: $table $name appears twice"
+            }
+            lappend names $name
+            set open 0
+        }
+    }
+    if {$open} {
+        error "$config: its last \[\[$table\]\] entry has no name"
+    }
+    return $names
+}
+
+# Fails unless every name is an entry of the configuration's table.
+proc mudgm::runs::require {config table wanted} {
+    set names [entries $config $table]
+    foreach name $wanted {
+        if {$name ni $names} {
+            error "$table $name is not in $config, which holds [join $names {, }]"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+#  What signoff sim printed
+# ---------------------------------------------------------------------------
+
+# Returns each line in which signoff sim gave a bench's figures at a corner,
+# "BENCH CORNER[ AT...]: NAME=VALUE, ...". A bench with no such line, or one
+# whose line holds an error in place of its figures, is a failed run.
+proc mudgm::runs::bench_lines {output bench corner} {
+    set result {}
+    foreach line [split $output \n] {
+        if {![regexp "^[list $bench] [list $corner](?: \[^:\]*)?: (.*)$" $line -> rest]} {
+            continue
+        }
+        if {![regexp {^\w+=} $rest]} {
+            error "$bench failed at $corner: $rest"
+        }
+        lappend result $line
+    }
+    if {[llength $result] == 0} {
+        error "signoff sim printed no line for $bench at $corner"
+    }
+    return $result
+}
+
+# Returns the numbers of one figure in a bench line, both ends where signoff
+# printed a range as LOW..HIGH.
+proc mudgm::runs::figure {line name} {
+    if {![regexp "(?:: |, )$name=(\[^\\s,\]+)" $line -> value]} {
+        error "no figure $name in: $line"
+    }
+    set numbers [split [string map {.. " "} $value]]
+    foreach number $numbers {
+        if {![string is double -strict $number] || [regexp -nocase {nan|inf} $number]} {
+            error "figure $name is \"$value\", not a number, in: $line"
+        }
+    }
+    return $numbers
 }

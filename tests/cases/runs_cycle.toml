@@ -1,0 +1,1 @@
+include = "tests/cases/runs_cycle.toml"

@@ -1,0 +1,4 @@
+include = "tests/cases/runs_limits.toml"
+
+[[corner]]
+name = "slow"

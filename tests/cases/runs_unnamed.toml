@@ -1,0 +1,8 @@
+[[corner]]
+name = "tt"
+
+[[bench]]
+deck = "bench/dc.sp"
+
+[[bench]]
+name = "noise"

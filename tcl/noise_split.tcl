@@ -21,6 +21,10 @@ namespace eval mudgm::noise {
     }
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # Component names of 1/f noise: the MOS models' flicker lines, the OSDI
+    # resistors' body line and the 1/f line of a plain resistor
+    variable flicker {(_flicker$|\m1/f\M|_1overf$)}
 }
 
 # ---------------------------------------------------------------------------
@@ -141,19 +145,29 @@ proc mudgm::noise::block_of {generator} {
     error "noise generator \"$generator\" belongs to no block"
 }
 
-# Returns a dict of each block's noise, the total and the check, the noise
-# in amperes.
+proc mudgm::noise::is_flicker {generator} {
+    variable flicker
+    regexp -nocase -- $flicker $generator
+}
+
+# Returns a dict of each block's noise, the total and the check, and then
+# the 1/f part of each block and of all of them, the noise in amperes.
 proc mudgm::noise::by_block {listing} {
     variable blocks
 
     set squares [dict create]
+    set flickers [dict create]
     foreach block [dict keys $blocks] {
         dict set squares $block 0.0
+        dict set flickers $block 0.0
     }
     foreach pair [components [dict get $listing generators]] {
         lassign $pair name value
         set block [block_of $name]
         dict set squares $block [expr {[dict get $squares $block] + $value ** 2}]
+        if {[is_flicker $name]} {
+            dict set flickers $block [expr {[dict get $flickers $block] + $value ** 2}]
+        }
     }
 
     set result [dict create]
@@ -165,6 +179,13 @@ proc mudgm::noise::by_block {listing} {
     set total [dict get $listing total]
     dict set result total $total
     dict set result check_pct [expr {100.0 * (sqrt($sum) / $total - 1)}]
+
+    set sum 0.0
+    dict for {block square} $flickers {
+        dict set result ${block}_flicker [expr {sqrt($square)}]
+        set sum [expr {$sum + $square}]
+    }
+    dict set result flicker [expr {sqrt($sum)}]
     return $result
 }
 

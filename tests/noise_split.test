@@ -151,6 +151,51 @@ test block-in-log {a log with a generator in no block} -body {
 } -returnCodes error -match glob -result {*xspare* belongs to no block*}
 
 # ---------------------------------------------------------------------------
+#  1/f part
+# ---------------------------------------------------------------------------
+
+# 1/f part of each block of one class in nA, blocks in the printed order,
+# then all of them
+proc flickerNa {name class} {
+    set listing [dict get [mudgm::noise::read_log [noiseCase $name]] $class]
+    set split [mudgm::noise::by_block $listing]
+    concat [lmap key {core startup cascode filter reference output bench} {
+        expr {1e9 * [dict get $split ${key}_flicker]}
+    }] [expr {1e9 * [dict get $split flicker]}]
+}
+
+test flicker-names {flicker lines of MOS, OSDI resistors and plain resistors} -body {
+    lmap name {
+        n.xtb.xdut.xgen.xbank.xmo0.nsg13_hv_nmos_flicker
+        n.xtb.xdut.xgen.xbank.xmpo1.nsg13_hv_pmos_flicker
+        n.xtb.xdut.xgen.xfilt.xrp.nr1_body\ 1/f\ noise
+        r.xtb.rsupply_1overf
+        n.xtb.xdut.xgen.xbank.xmo0.nsg13_hv_nmos_idid
+        n.xtb.xdut.xgen.xfilt.xrp.nr1_body\ thermal\ noise
+        n.xtb.xdut.xgen.xcore.xflickerless.nsg13_hv_nmos_igig
+        r.xtb.rsupply_thermal
+    } {mudgm::noise::is_flicker $name}
+} -result {1 1 1 1 0 0 0 0}
+
+test flicker-known-sink {the 4 nA flicker line of the core's 5 nA} -body {
+    flickerNa noise_split_known.txt sink
+} -match noise -result {4 0 0 0 0 0 0 4}
+
+test flicker-known-source {no flicker among thermal and zero 1/f lines} -body {
+    flickerNa noise_split_known.txt source
+} -match noise -result {0 0 0 0 0 0 0 0}
+
+test flicker-hv {thick-oxide flicker of outputs and filter in quadrature} -body {
+    flickerNa noise_split_flicker.txt sink
+} -match noise -result {0 0 0 5 0 12 0 13}
+
+test flicker-hv-total {the hv case adds up to its onoise_total} -body {
+    set listing [dict get [mudgm::noise::read_log [noiseCase noise_split_flicker.txt]] sink]
+    set split [mudgm::noise::by_block $listing]
+    list [expr {1e9 * [dict get $split output]}] [dict get $split check_pct]
+} -match noise -result {15 0}
+
+# ---------------------------------------------------------------------------
 #  Rejected logs
 # ---------------------------------------------------------------------------
 
@@ -190,9 +235,15 @@ test post-figures {every block of both classes is printed} -body {
     lmap line [split $output \n] {lindex $line 0}
 } -match noiseList -result {sink_core_na sink_startup_na sink_cascode_na sink_filter_na
     sink_reference_na sink_output_na sink_bench_na sink_total_na sink_check_pct
+    sink_core_flicker_na sink_startup_flicker_na sink_cascode_flicker_na
+    sink_filter_flicker_na sink_reference_flicker_na sink_output_flicker_na
+    sink_bench_flicker_na sink_flicker_na
     source_core_na source_startup_na source_cascode_na source_filter_na
     source_reference_na source_output_na source_bench_na source_total_na
-    source_check_pct}
+    source_check_pct
+    source_core_flicker_na source_startup_flicker_na source_cascode_flicker_na
+    source_filter_flicker_na source_reference_flicker_na source_output_flicker_na
+    source_bench_flicker_na source_flicker_na}
 
 test post-off {blocks 16.7 % under onoise_total fail the run} -body {
     lassign [runPost noise_split_off.txt] status output

@@ -137,24 +137,28 @@ wireload: $(NETLIST) $(LEAVES) $(LAYOUT) build/top/mudgm.spice
 	cat runs/wireload.txt
 
 # ---------------------------------------------------------------------------
-#  Release crossings, outside CI
+#  Longer runs of each generator, outside CI
 # ---------------------------------------------------------------------------
-crossings: $(NETLIST) $(LEAVES) $(LAYOUT)
-	tclsh tcl/crossings.tcl
+# Each runs for every generator in VARIANTS and fails if any of them did, for
+# example "make crossings VARIANTS=mudgm_hv" for the 3.3 V variant alone.
+VARIANTS := mudgm mudgm_hv
+EACH     = status=0; for variant in $(VARIANTS); do \
+               tclsh $(1) $$variant || status=1; \
+           done; exit $$status
 
-# ---------------------------------------------------------------------------
-#  Error-budget runs, outside CI
-# ---------------------------------------------------------------------------
+# Release crossings, recorded in runs/crossings.txt and crossings_hv.txt
+crossings: $(NETLIST) $(LEAVES) $(LAYOUT)
+	@$(call EACH,tcl/crossings.tcl)
+
+# Error-budget runs, recorded in runs/budget.txt and budget_hv.txt
 .PHONY: budget
 budget: $(NETLIST) $(LEAVES) $(LAYOUT)
-	tclsh tcl/budget.tcl
+	@$(call EACH,tcl/budget.tcl)
 
-# ---------------------------------------------------------------------------
-#  300-sample mismatch runs, outside CI
-# ---------------------------------------------------------------------------
+# 300-sample mismatch runs, recorded in runs/mismatch.txt and mismatch_hv.txt
 .PHONY: mismatch
 mismatch: $(NETLIST) $(LEAVES)
-	tclsh tcl/mismatch.tcl
+	@$(call EACH,tcl/mismatch.tcl)
 
 # ---------------------------------------------------------------------------
 #  Datasheet plots, outside CI

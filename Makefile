@@ -141,9 +141,11 @@ wireload: $(NETLIST) $(LEAVES) $(LAYOUT) build/top/mudgm.spice
 # ---------------------------------------------------------------------------
 # Each runs for every generator in VARIANTS and fails if any of them did, for
 # example "make crossings VARIANTS=mudgm_hv" for the 3.3 V variant alone.
+# JOBS limits signoff sim's cores on a shared machine (every core if empty).
 VARIANTS := mudgm mudgm_hv
+JOBS     :=
 EACH     = status=0; for variant in $(VARIANTS); do \
-               tclsh $(1) $$variant || status=1; \
+               JOBS='$(JOBS)' tclsh $(1) $$variant || status=1; \
            done; exit $$status
 
 # Release crossings, recorded in runs/crossings.txt and crossings_hv.txt

@@ -8,6 +8,9 @@ source [file join [file dirname [info script]] runs.tcl]
 if {[catch {mudgm::runs::variant $argv} variant]} {
     fail $variant
 }
+if {[catch {mudgm::runs::jobs} jobs]} {
+    fail $jobs
+}
 
 # Each corner at the code that the trim bench picks at 27 C, then slow and
 # fast at the mid code. mudgm_hv's corners add the supply bench, whose
@@ -47,8 +50,9 @@ lappend runs slow 8 $mid fast 8 $mid
 # be missed, which signoff sim reports by its exit status, so a run fails
 # only where a bench printed an error or no figures.
 proc sim {corner code benches} {
-    global config
-    set arguments [list $config {*}$benches --corner $corner --at trim=$code --schematic]
+    global config jobs
+    set arguments [list $config {*}$benches --corner $corner --at trim=$code \
+        --schematic {*}$jobs]
     catch {exec signoff sim {*}$arguments 2>@1} output
     foreach bench $benches {
         if {[catch {mudgm::runs::bench_lines $output $bench $corner} message]} {

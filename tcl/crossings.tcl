@@ -8,6 +8,9 @@ source [file join [file dirname [info script]] runs.tcl]
 if {[catch {mudgm::runs::variant $argv} variant]} {
     fail $variant
 }
+if {[catch {mudgm::runs::jobs} jobs]} {
+    fail $jobs
+}
 
 set plain     {dc noise supply compliance startup kick filter loop psr}
 set powerdown {pd pd_ramp pd_brownout}
@@ -94,8 +97,9 @@ if {[catch {
 # is missed, which is recorded, so only a bench that printed no figures stops
 # here.
 proc sim {corner code benches} {
-    global config
-    catch {exec signoff sim $config {*}$benches --corner $corner --at trim=$code 2>@1} output
+    global config jobs
+    catch {exec signoff sim $config {*}$benches --corner $corner --at trim=$code \
+            {*}$jobs 2>@1} output
     set printed {}
     foreach bench $benches {
         if {[catch {mudgm::runs::bench_lines $output $bench $corner} found]} {

@@ -14,7 +14,10 @@ proc fail {message} {
 # Runs the trim bench of the configuration at one corner and returns the code
 # that it picked at 27 C, with what signoff sim printed.
 proc picked_code {config corner} {
-    catch {exec signoff sim $config trim --corner $corner 2>@1} output
+    if {[catch {mudgm::runs::jobs} jobs]} {
+        fail $jobs
+    }
+    catch {exec signoff sim $config trim --corner $corner {*}$jobs 2>@1} output
     set name [file rootname [file tail $config]]
     set log [glob -nocomplain build/signoff/$name.sim.trim/spec/trim/${corner}_*/command.log]
     if {[llength $log] != 1} {
@@ -57,6 +60,20 @@ proc mudgm::runs::variant {arguments} {
         error "generator \"$variant\" is none of [join $variants {, }]"
     }
     return $variant
+}
+
+# The option that limits signoff sim to JOBS cores where the environment
+# sets it, for a machine that other runs share; signoff takes every core
+# otherwise.
+proc mudgm::runs::jobs {} {
+    global env
+    if {![info exists env(JOBS)] || $env(JOBS) eq ""} {
+        return {}
+    }
+    if {![regexp {^[1-9][0-9]*$} $env(JOBS)]} {
+        error "JOBS \"$env(JOBS)\" is not a whole number of cores"
+    }
+    return [list -j $env(JOBS)]
 }
 
 # ---------------------------------------------------------------------------

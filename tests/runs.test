@@ -52,6 +52,51 @@ test variant-two {two generators at once are refused} -body {
 } -returnCodes error -result {one generator expected, got "mudgm mudgm_hv"}
 
 # ---------------------------------------------------------------------------
+#  jobs
+# ---------------------------------------------------------------------------
+
+# Returns what jobs gives with JOBS set to the value, or unset for "unset",
+# and restores the environment.
+proc jobsWith {value} {
+    global env
+    set saved [array get env JOBS]
+    unset -nocomplain env(JOBS)
+    if {$value ne "unset"} {
+        set env(JOBS) $value
+    }
+    set status [catch {mudgm::runs::jobs} result]
+    unset -nocomplain env(JOBS)
+    array set env $saved
+    list $status $result
+}
+
+test jobs-unset {every core where JOBS is unset or empty} -body {
+    list [jobsWith unset] [jobsWith ""]
+} -result {{0 {}} {0 {}}}
+
+test jobs-two {two cores} -body {
+    jobsWith 2
+} -result {0 {-j 2}}
+
+test jobs-garbled {a JOBS that is no whole number is refused} -body {
+    list [jobsWith two] [jobsWith 0] [jobsWith -2]
+} -result [list {1 {JOBS "two" is not a whole number of cores}} \
+    {1 {JOBS "0" is not a whole number of cores}} \
+    {1 {JOBS "-2" is not a whole number of cores}}]
+
+test drivers-jobs {each driver refuses a garbled JOBS before any run} -body {
+    lmap script {crossings.tcl mismatch.tcl budget.tcl} {
+        set status [catch {
+            exec env JOBS=many [info nameofexecutable] [file join tcl $script] \
+                mudgm_hv 2>@1
+        } output]
+        list $status [lindex [split $output \n] 0]
+    }
+} -result [lmap name {crossings mismatch budget} {
+    list 1 "$name: JOBS \"many\" is not a whole number of cores"
+}]
+
+# ---------------------------------------------------------------------------
 #  entries and require
 # ---------------------------------------------------------------------------
 

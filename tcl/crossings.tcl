@@ -165,11 +165,13 @@ foreach {corner code benches} $runs {
             if {[catch {mudgm::runs::figure $line $figure} values]} {
                 fail "$corner: $values"
             }
-            lappend lines "  $bench $figure: [join $values ..]"
+            # The run's name as signoff printed it, with its at values
+            set run [lindex [split $line :] 0]
+            lappend lines "  $run: $figure=[join $values ..]"
             foreach value $values {
                 if {($bound eq "max" && $value > $limit)
                         || ($bound eq "min" && $value < $limit)} {
-                    set breach "$bench $figure $value at $corner, $bound $limit"
+                    set breach "$figure $value in $run, $bound $limit"
                     lappend lines "  breach: $breach"
                     lappend breaches $breach
                 }

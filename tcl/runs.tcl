@@ -188,3 +188,33 @@ proc mudgm::runs::figure {line name} {
     }
     return $numbers
 }
+
+# signoff sim ends a long figure list with "and N more". Returns every
+# "NAME = VALUE" line that the run in the folder printed, from its deck's
+# log and then its post script's.
+proc mudgm::runs::logged_figures {folder} {
+    set result {}
+    set found 0
+    foreach name {run.log post.log} {
+        set path [file join $folder $name]
+        if {![file exists $path]} {
+            continue
+        }
+        set found 1
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> figure value]} {
+                lappend result "$figure = $value"
+            }
+        }
+    }
+    if {!$found} {
+        error "$folder holds no run.log or post.log"
+    }
+    if {[llength $result] == 0} {
+        error "$folder: its logs print no figure"
+    }
+    return $result
+}

@@ -211,6 +211,47 @@ test figure-suffix {a name is not found inside a longer one} -body {
 } -returnCodes error -match glob -result {no figure na in:*}
 
 # ---------------------------------------------------------------------------
+#  logged_figures
+# ---------------------------------------------------------------------------
+
+# Writes the logs given as name and text pairs into a fresh folder, whose
+# name it returns.
+proc logFolder {args} {
+    set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $temporary runs_logs_[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {name text} $args {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+test logged-both {figures of the deck and then of its post script} -body {
+    mudgm::runs::logged_figures [logFolder \
+        run.log "Circuit: * run at fast\nfilter_offset_mv = 1.3379685564e-03\n\
+onoise_total_n.xtb.xdut.xgen.xbank.xmo0.nsg13_hv_nmos = 5.03e-02\n\
+inoise_total = 7.3693545122e-02\n  echo a = b c\n" \
+        post.log "sink_core_na = 3.477\nsink_check_pct = 0.0000\n"]
+} -result {{filter_offset_mv = 1.3379685564e-03} {inoise_total = 7.3693545122e-02} {sink_core_na = 3.477} {sink_check_pct = 0.0000}}
+
+test logged-deck {a deck without a post script} -body {
+    mudgm::runs::logged_figures [logFolder run.log "iout_ua = 19.8\n"]
+} -result {{iout_ua = 19.8}}
+
+test logged-none {a folder without logs is refused} -body {
+    mudgm::runs::logged_figures [logFolder]
+} -returnCodes error -match glob -result {*runs_logs_* holds no run.log or post.log}
+
+test logged-silent {logs that print no figure are refused} -body {
+    mudgm::runs::logged_figures [logFolder run.log "Note: Simulation executed\n"]
+} -returnCodes error -match glob -result {*runs_logs_*: its logs print no figure}
+
+file delete -force [logFolder]
+
+# ---------------------------------------------------------------------------
 #  Drivers refuse an unknown generator before any run
 # ---------------------------------------------------------------------------
 

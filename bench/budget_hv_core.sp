@@ -50,7 +50,8 @@ set code = $&code
 *  Core operating point at the corner's code
 * ---------------------------------------------------------------------------
 * Rs is the voltage on node s over the current of the four MN2 units. The
-* trim switches stay lv devices on VDDL levels.
+* trim switches stay lv devices on VDDL levels. The sink-to-source offset is
+* signed, in percent of the pair's mean, without mismatch.
 let gm1 = @n.xtb.xdut.xgen.xcore.xmn1.nsg13_hv_nmos[gm]
 let id1 = @n.xtb.xdut.xgen.xcore.xmn1.nsg13_hv_nmos[ids]
 let id2 = @n.xtb.xdut.xgen.xcore.xmn2a.nsg13_hv_nmos[ids] + @n.xtb.xdut.xgen.xcore.xmn2b.nsg13_hv_nmos[ids] +
@@ -59,6 +60,7 @@ let rs_ohm = v(xtb.xdut.xgen.xcore.s) / id2
 let gm1_rs = gm1 * rs_ohm
 let gm_id_core = gm1 / id1
 let iout_ua = 1e6 * v(s0)
+let sink_source_pct = 200 * (v(s0) - v(s4)) / (v(s0) + v(s4))
 let kick_leak_na = 1e9 * abs(@n.xtb.xdut.xgen.xstart.xmkn.nsg13_hv_pmos[ids])
 
 * Largest on-resistance of the trim switches that are on at this code
@@ -134,11 +136,11 @@ set rail = $curplot
 * ---------------------------------------------------------------------------
 setplot $centre
 if $alive = 0
-  foreach name gm1_rs gm_id_core rs_ohm iout_ua kick_leak_na switch_ohm exponent_a iout_0c_ua iout_27c_ua iout_110c_ua core_dvdd_pct sink_dvdd_pct source_dvdd_pct sink_core_dvdd_pct source_core_dvdd_pct
+  foreach name gm1_rs gm_id_core rs_ohm iout_ua sink_source_pct kick_leak_na switch_ohm exponent_a iout_0c_ua iout_27c_ua iout_110c_ua core_dvdd_pct sink_dvdd_pct source_dvdd_pct sink_core_dvdd_pct source_core_dvdd_pct
     echo "$name = void ($reason)"
   end
 else
-  print gm1_rs gm_id_core rs_ohm iout_ua kick_leak_na switch_ohm
+  print gm1_rs gm_id_core rs_ohm iout_ua sink_source_pct kick_leak_na switch_ohm
   let exponent_a = ln({$above}.id1 / {$below}.id1) / ln({$below}.rs_ohm / {$above}.rs_ohm)
   print exponent_a
   let iout_0c_ua = 1e6 * {$sweep}.v(s0)[0]

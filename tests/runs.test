@@ -118,7 +118,7 @@ test entries-missing {a missing configuration is refused} -body {
 
 test entries-unnamed {an entry without a name is refused} -body {
     mudgm::runs::entries [case runs_unnamed.toml] bench
-} -returnCodes error -result {tests/cases/runs_unnamed.toml: the [[bench]] entry above line 7 has no name}
+} -returnCodes error -result {tests/cases/runs_unnamed.toml: the [[bench]] entry above line 8 has no name}
 
 test entries-unnamed-other {an unnamed entry of another table is not read} -body {
     mudgm::runs::entries [case runs_unnamed.toml] corner
@@ -134,7 +134,7 @@ test entries-cycle {a file that includes itself is refused} -body {
 
 test entries-unquoted {a name that is no quoted string is refused} -body {
     mudgm::runs::entries [case runs_unquoted.toml] corner
-} -returnCodes error -result {tests/cases/runs_unquoted.toml line 2: the name tt is not a quoted string}
+} -returnCodes error -result {tests/cases/runs_unquoted.toml line 3: the name tt is not a quoted string}
 
 test require-known {known corners pass} -body {
     mudgm::runs::require [case runs_config.toml] corner {tt slow_hot}

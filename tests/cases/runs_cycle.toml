@@ -1,1 +1,2 @@
+# a file that includes itself
 include = "tests/cases/runs_cycle.toml"

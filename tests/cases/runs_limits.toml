@@ -1,3 +1,4 @@
+# limits part with two corners, included by runs_config.toml
 kind = "models"
 
 [[corner]]

@@ -1,3 +1,4 @@
+# slow once more after the included limits part
 include = "tests/cases/runs_limits.toml"
 
 [[corner]]

@@ -1,3 +1,4 @@
+# a bench entry without a name
 [[corner]]
 name = "tt"
 

@@ -1,2 +1,3 @@
+# a corner name without quotes
 [[corner]]
 name = tt

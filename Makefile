@@ -137,24 +137,30 @@ wireload: $(NETLIST) $(LEAVES) $(LAYOUT) build/top/mudgm.spice
 	cat runs/wireload.txt
 
 # ---------------------------------------------------------------------------
-#  Release crossings, outside CI
+#  Longer runs of each generator, outside CI
 # ---------------------------------------------------------------------------
-crossings: $(NETLIST) $(LEAVES) $(LAYOUT)
-	tclsh tcl/crossings.tcl
+# Each runs for every generator in VARIANTS and fails if any of them did, for
+# example "make crossings VARIANTS=mudgm_hv" for the 3.3 V variant alone.
+# JOBS limits signoff sim's cores on a shared machine (every core if empty).
+VARIANTS := mudgm mudgm_hv
+JOBS     :=
+EACH     = status=0; for variant in $(VARIANTS); do \
+               JOBS='$(JOBS)' tclsh $(1) $$variant || status=1; \
+           done; exit $$status
 
-# ---------------------------------------------------------------------------
-#  Error-budget runs, outside CI
-# ---------------------------------------------------------------------------
+# Release crossings, recorded in runs/crossings.txt and crossings_hv.txt
+crossings: $(NETLIST) $(LEAVES) $(LAYOUT)
+	@$(call EACH,tcl/crossings.tcl)
+
+# Error-budget runs, recorded in runs/budget.txt and budget_hv.txt
 .PHONY: budget
 budget: $(NETLIST) $(LEAVES) $(LAYOUT)
-	tclsh tcl/budget.tcl
+	@$(call EACH,tcl/budget.tcl)
 
-# ---------------------------------------------------------------------------
-#  300-sample mismatch runs, outside CI
-# ---------------------------------------------------------------------------
+# 300-sample mismatch runs, recorded in runs/mismatch.txt and mismatch_hv.txt
 .PHONY: mismatch
 mismatch: $(NETLIST) $(LEAVES)
-	tclsh tcl/mismatch.tcl
+	@$(call EACH,tcl/mismatch.tcl)
 
 # ---------------------------------------------------------------------------
 #  Terminal voltages of mudgm_hv's hv devices at fast, outside CI

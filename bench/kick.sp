@@ -26,8 +26,10 @@ xsink3 isnk3 load s3 mudgm_sink_consumer
 xsrc0  isrc0 s4      mudgm_source_consumer
 xsrc1  isrc1 s5      mudgm_source_consumer
 
-* Same integration settings as the startup bench
-.options method=gear reltol=1e-4
+* Backward Euler. With second-order gear, mudgm_hv at ss with bcs
+* passives, 2.97 V, 0 C and code 3 stopped on "timestep too small" at node
+* vdd 0.28 us after the ramp, as the shifter's coupling devices settled.
+.options method=gear maxord=1 reltol=1e-4
 
 .control
 save v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) i(vstart)

@@ -110,7 +110,11 @@ proc write_deck {name codes} {
     if {[info exists env(SIGNOFF_VDDL)]} {
         puts $channel ".param vddl=$env(SIGNOFF_VDDL)"
     }
-    puts $channel ".options method=gear"
+    # Each sweep starts from a fresh operating point, which ngspice accepts
+    # within its relative tolerance. At the default of 1e-3, mudgm_hv's
+    # first point at code 2, 2.97 V and tt sat 1.1 % below the solution
+    # that the sweep reached from 3.3 V; at 1e-5 the two agree.
+    puts $channel ".options method=gear reltol=1e-5"
     puts $channel ".param code=[lindex $codes 0]"
     puts $channel "vsupply supply 0 {vdd}"
     puts $channel "eload   load   0 supply 0 1"

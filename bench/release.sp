@@ -32,10 +32,13 @@ xchain   vddh vddl 0 vddh copyvcp copyvn pd chainawake chainsleep mudgm_hv_start
 vcopy    xcopy.sense  0 {vdd - 0.5}
 vchain   xchain.sense 0 {vdd - 0.5}
 
+* The alive floor of the corner's code, in amperes
+vfloor  floor 0 {trim < 8 ? 13e-6 : 16e-6}
+
 .options method=gear reltol=1e-4
 
 .control
-save i(vcopy) i(vchain) i(v.xpins.vsink0) i(v.xpins.vsink1) i(v.xpins.vsink2) i(v.xpins.vsink3) i(v.xpins.vsource0) i(v.xpins.vsource1)
+save v(floor) i(vcopy) i(vchain) i(v.xpins.vsink0) i(v.xpins.vsink1) i(v.xpins.vsink2) i(v.xpins.vsink3) i(v.xpins.vsource0) i(v.xpins.vsource1)
 tran 50n 301u 0 0.2u
 
 meas tran copy_net_a find i(vcopy) at=300u
@@ -45,14 +48,17 @@ let copy_ua = 1e6 * copy_net_a + chain_ua
 print copy_ua
 print chain_ua
 
-* Release ratio, voided unless the generator runs
+* Release ratio, voided unless the generator runs. The floor is 16 uA (row
+* function) at codes 8 to 15; code 0 gives 0.83 of the code-8 current, so
+* below code 8 a live generator carries at least 13 uA.
+meas tran floor_a find v(floor) at=300u
 let alive = 1
 foreach meter xpins.vsink0 xpins.vsink1 xpins.vsink2 xpins.vsink3 xpins.vsource0 xpins.vsource1
   meas tran output_a find i(v.$meter) at=300u
-  let alive = alive * (output_a ge 16e-6)
+  let alive = alive * (output_a ge floor_a)
 end
 if alive = 0
-  echo "release_ratio = void (an output is below 16 uA)"
+  echo "release_ratio = void (an output is below its floor)"
 else
   let release_ratio = copy_ua / chain_ua
   print release_ratio

@@ -1073,5 +1073,215 @@ The items below stay open in signoff/pending with their reasons.
        on the whole drawn generator (doc/design_failures.rst notes 25 and
        32), and at tt on some extractions. fast settles to 0 % with no
        kick edge.
-   * - variant_mudgm_hv
-     - The 3.3 V variant is not built yet (review R6-1 to R6-3).
+   * - mudgm_hv:faults:shifter_pulldown_side
+     - The planted fault that moves the shifter's pull-down MSHK of
+       mudgm_hv onto active is no longer caught: the shifter's leaker and
+       coupling devices bring it up with PD low without VDDL with MSHK on
+       either side (doc/design_failures.rst note 43). It stays in
+       signoff/mudgm_hv.toml as a listed miss; chain_lv_length is the
+       variant's caught fault. The layout of mudgm_hv is not drawn yet.
+
+11. mudgm_hv, the 3.3 V variant
+===============================
+
+Description
+-----------
+
+mudgm_hv is mudgm on sg13_hv devices for the I/O ring's 3.3 V rail. It
+runs from VDDH, 2.97 to 3.63 V, over 0 to 110 C, and delivers the same
+four 20 uA sinks and two 20 uA sources. The core, start-up, cascode bias,
+filter and bank keep mudgm's topology and power-down (Section 5), sized for
+the hv devices: the output mirrors run in strong inversion, where the
+lower gm halves the filter-tail and thermal noise against mudgm, and the
+core stays at the weak end of moderate inversion. TRIM and PD arrive at the
+levels of VDDL, the core's 1.2 V rail. The variant exists as a schematic:
+xschem/mudgm_hv_core, _start, _casbias, _filter and _bank, and the
+hand-written top spice/mudgm_hv.spice, whose wire loads are mudgm's drawn
+top's (runs/wireload.txt) times 1.5. Its layout is not drawn yet, and
+every figure of this section is from the schematic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDH
+     - supply
+     - 2.97 to 3.63 V I/O rail; every branch runs from it
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V core rail, the level of TRIM and PD; it feeds only
+       the PD input inverter of the start-up (under 0.1 nA at every corner
+       with PD high)
+   * - VSS
+     - supply
+     - ground and substrate
+   * - PD
+     - input
+     - power-down, CMOS levels on VDDL, high turns every output and branch
+       off
+   * - TRIM[3:0]
+     - input
+     - static trim code, CMOS levels on VDDL, code 8 is mid range
+   * - ISNK[3:0]
+     - output
+     - 20 uA sinks, current flows into the pin, 0.6 to 2.37 V
+   * - ISRC[1:0]
+     - output
+     - 20 uA sources, current flows out of the pin, 0.6 to 2.37 V
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (3.3 V, VDDL 1.2 V, 27 C), slow (ss with wcs passives,
+2.97 V, VDDL 1.08 V, 0 C) and fast (ff with bcs passives, 3.63 V, VDDL
+1.32 V, 110 C), all at code 8. Each figure is the worst over every output
+and the three corners from ``signoff run signoff/mudgm_hv.toml`` on the
+schematic; README Section 4 lists every row with its corner.
+
+==========================  =================  ===========  ======
+Row                         Limit              Worst        Corner
+==========================  =================  ===========  ======
+function_tt                 19.2 to 20.8 uA    20.37 uA     tt
+function                    16 to 30 uA        17.26 uA     slow
+noise                       at most 25 nA      7.78 nA      fast
+trim (27 C)                 19.2 to 20.8 uA    19.81 uA     tt
+supply, 2.97 to 3.63 V      at most 2 %        0.162 %      fast
+mismatch_sinks (30 runs)    at most 1 %        0.32 %       tt
+mismatch_sources            at most 1 %        0.31 %       tt
+mismatch_sink_source        at most 1 %        0.57 %       tt
+startup                     at most 1 %        0.068 %      slow
+compliance_sink             at most 1 %        0.50 %       slow
+compliance_source           at most 1 %        0.010 %      fast
+supply_current              at most 100 uA     66.9 uA      tt
+startup_idle                at most 1 uA       0.46 uA      fast
+filter_tau                  at most 10 us      5.10 us      slow
+loop_gain                   at most -2 dB      -6.20 dB     slow
+model_icarus, _verilator    at most 2 %        0.79 %       fast
+gm_temperature (stretch)    at most 8 %        0.92 %       fast
+psr_1mhz (stretch)          at most 2 uA/V     0.29 uA/V    fast
+pd_supply                   at most 1 uA       0.0080 uA    fast
+pd_output                   at most 10 nA      0.60 nA      fast
+release_ratio               at least 2         11.6         tt
+==========================  =================  ===========  ======
+
+Over 300 fixed-seed samples (``make mismatch VARIANTS=mudgm_hv``,
+runs/mismatch_hv.txt) the pair sigmas are at most 0.46 % between sinks,
+0.37 % between sources and 0.62 % between a sink and a source, and the
+mean sink-to-source offset is at most 0.045 %. The current rises by about
+41 % from 0 to 110 C at a fixed code (doc/error_budget.rst Section 6).
+
+Sizes
+-----
+
+=============  =======================================  ====================================
+Block          Devices                                  Reason
+=============  =======================================  ====================================
+core           MN1, MN2A to MN2D 160u/1u ng=8; MNC1     K = 4 at the weak end of moderate
+               40u/1u; MNC2 160u/1u; MP1, MP2           inversion; 1/f and mismatch of the
+               120u/3u ng=12; MPC1, MPC2 120u/0.5u;     mirror set by area; 56 units of Rs
+               Rs 56 units of rppd 5u x 0.6u; trim      keep mudgm's trim law; lv switches
+               switches lv NMOS 240u/0.13u              at VDDL levels near VSS
+start-up       sense copy MSP 30u/3u, MSPC 30u/0.5u     a quarter of MP1 and MPC1, so the
+               (a quarter); chain 24 x 0.3u/10u         copy carries at least twice the
+                                                        chain at ff, 0 C, 3.63 V, code 0;
+                                                        chain under 1 uA at VDDH
+shifter        MSHN1, MSHN2 2u/0.45u; MSHP1, MSHP2      inputs overpower the pull-ups 16:1
+               0.3u/10u; MSHK 0.3u/10u; MSHL            at ss, 0 C, VDDL 1.08 V, VDDH
+               2u/0.4u; MSHCA, MSHCB 20u/2u ng=2;       3.63 V; MSHK, MSHL, MSHCA and
+               PD inverter lv 0.3u/4u on VDDL           MSHCB set PD low without VDDL
+cascode bias   4 x rppd 0.5u x 36.5u; MPB 30u/0.5u      vcp = VDDH - I Rp - Vsg(MPB) puts
+                                                        the PMOS mirrors at Vsd 0.36 to
+                                                        0.53 V, knee 0.25 V
+filter         rhigh 0.5u x 86u (vp), 0.5u x 70u (vn);  tau 5.1 us at slow, under 10 us
+               4 cap_cmim 42u x 42u on each side
+bank           sink mirrors 72u/6u ng=6, cascodes       about 400 um2 a mirror for a pair
+               100u/2u; source mirrors 120u/3u,         sigma near 0.4 %; RSH 0.5u x 54u
+               cascodes 120u/0.5u; RSH rppd 54u         shifts the sink cascode bias
+=============  =======================================  ====================================
+
+Power-down and VDDL sequencing
+------------------------------
+
+PD high parks the gates as in mudgm and holds the start-up's kick off;
+there are no pulls on the output stacks' middle nodes. PD passes through
+one static level shifter in the start-up, whose pull-ups MSHP1 and MSHP2
+(0.3u/10u) the VDDL-driven inputs MSHN1 and MSHN2 overpower. It draws no
+current in either state. While VDDL is absent both inputs are off, and the
+shifter comes up with PD low: MSHK pulls pdh low once active is up, the
+off PMOS MSHL leaks into active on slow ramps when hot, and the MOS
+capacitors MSHCA (active to VDDH) and MSHCB (pdh to VSS) carry active up
+with VDDH on ramps when cold (doc/design_failures.rst note 43). TRIM, which
+follows VDDL, then reads as code 0, so the generator runs at 0.83 times its
+code-8 current until VDDL is up, and then follows its pins.
+
+* VDDL 20 us before or after VDDH: each output within 0.075 % 50 us after
+  the later rail, at least 17.25 uA.
+* VDDL held at 0 V through 1 us, 100 us and 10 ms VDDH ramps: every output
+  alive at code 0, at least 14.40 uA (slow), and within 0.08 % 50 us
+  after the ramp; the shifter's awake output at least 99.99 % of VDDH.
+* A 10 us VDDL dip to 0 V with PD low: the outputs are back within
+  0.0005 % 50 us after VDDL returns. With PD high the shifter holds its
+  state through the dip, so the outputs stay off (at most 0.60 nA) until
+  PD falls, and are then within 0.077 % 50 us later. A dip is therefore
+  not read as PD low; only a VDDH ramp without VDDL is.
+* Supply current with PD high, VDDH and VDDL together: at most 0.0080 uA
+  (fast), against 1 uA at every corner. ``make budget VARIANTS=mudgm_hv``
+  splits it by block (doc/error_budget.rst Section 6).
+
+Device voltages
+---------------
+
+``make stress`` (bench/stress.tcl, runs/stress_hv.txt) solves mudgm_hv at
+fast (ff, 3.63 V, VDDL 1.32 V, 110 C, code 8) in six states: running with
+the pins at 0.6 V, at 2.37 V and at the rails, PD high with the pins at
+their midpoints and at the rails, and VDDL absent at code 0. It gives each
+hv device's largest drain-source, gate-source, gate-drain, drain-bulk and
+source-bulk voltage over the states. The largest per block are below.
+
+============  =======  =======  =======  =======  =======
+Block         Vds      Vgs      Vgd      Vdb      Vsb
+============  =======  =======  =======  =======  =======
+core          3.62 V   3.63 V   3.63 V   3.63 V   0.59 V
+start-up      3.63 V   3.63 V   3.63 V   3.63 V   2.07 V
+cascode bias  3.62 V   3.63 V   3.63 V   3.63 V   0.52 V
+filter        0.74 V   3.63 V   3.63 V   0.74 V   0 V
+bank          3.59 V   3.63 V   3.63 V   3.63 V   0.69 V
+============  =======  =======  =======  =======  =======
+
+No terminal pair exceeds VDDH. The kit's figures for the hv devices
+disagree: the hv model header gives 3.3 V as the maximum drain-source
+voltage, and the models' safe-operating table gives 3.0 V for gate and
+drain and 1.6 V for the junctions (the lv values). At 3.63 V the
+variant exceeds both on every logic node and on the parked cascodes, and
+the largest source-bulk voltage, 2.07 V on the first chain device MSD1
+while running, exceeds the table's 1.6 V. The variant follows the I/O
+ring's rail, 3.3 V within 10 %; these figures are recorded, not judged
+by a row.
+
+Trim and model
+--------------
+
+The trim bench picks code 7 at tt, 10 at slow and 4 at fast at 27 C
+(``signoff sim signoff/mudgm_hv.toml trim``); the locked corners run at
+code 8, where function is met. Each step raises the output by 1.97 to
+2.90 % at tt. model/mudgm.sv is the model of the variant as well, with its
+own fitted figures: the model bench fits the law of Section 8 over VDDH
+2.97 to 3.63 V and compares it with 96 transistor points at each corner.
+
+======  =======  =========  =======  =======  ==========  ===========
+Corner  Vnom     I8 sink    a        b        s           Worst error
+======  =======  =========  =======  =======  ==========  ===========
+tt      3.3 V    20.37 uA   1.166    1.022    0.0017 /V   0.61 %
+slow    2.97 V   18.92 uA   1.160    1.015    0.0014 /V   0.55 %
+fast    3.63 V   22.04 uA   1.156    1.031    0.0022 /V   0.79 %
+======  =======  =========  =======  =======  ==========  ===========
+
+The sources' figures agree with the sinks' to 0.02 % in I8 and 0.0004 in
+a and b. The supply slope s is a twentieth of mudgm's per volt, the hv
+output stacks' higher output resistance.

@@ -577,3 +577,39 @@ mismatch samples, which moved mudgm's 30-sample sigmas from 0.589 to
 0.518 % between sinks. mudgm's branch now comes first in each block, so its
 draws are those of a deck without the variant (0.588 %), and every other
 figure of mudgm moved by less than 0.05 % at tt.
+
+42. The release bench voided its own crossing
+=============================================
+
+The release bench first voided its ratio unless every output carried
+16 uA. At the start-up's crossing (ff, wcs passives, 0 C, VDDH 3.63 V,
+code 0) the outputs carry 14.29 uA, so ``make crossings`` stopped on a
+void figure of a live generator. Below code 8 the bench's floor is now
+13 uA, as in the VDDL-absent row (note 40), and 16 uA at codes 8 to 15. The
+crossing then gives a release ratio of 5.31, with 3.57 uA in the sense copy
+against 0.67 uA in the chain.
+
+43. A slow VDDH ramp without VDDL came up parked
+================================================
+
+With VDDL held at 0 through a 10 ms VDDH ramp, the fast corner (ff,
+110 C, 3.63 V) came up with pdh high and every output at 0.0002 uA
+(``signoff run signoff/mudgm_hv.toml``, rows vddl_absent_alive, _awake and
+_sleep). Without VDDL both shifter inputs are off, and the cross-coupled
+pair's state is a race. The pull-down MSHK has active as its gate, so it
+helps only once active is up; on a slow ramp leakage and the coupling of
+each node to VDDH decide, and pdh, whose buffer and MSHP1 gates tie it to
+VDDH, won between 0.43 and 0.58 V of VDDH. An off PMOS leaker alone
+(MSHL, 2u/0.4u, gate at VDDH, into active) set the race right at fast but
+not at slow, where at 0 C the leakages are too small against the
+capacitive coupling and pdh again won near 0.9 V. The fix adds MSHL and
+two 40 um2 MOS capacitors, MSHCA from active to VDDH and MSHCB from pdh to
+VSS, ten times pdh's own gate area to VDDH. Active then follows VDDH from
+the start of the ramp at slow, and leaks up at fast. Every VDDL sequencing,
+power-down and brown-out row is met at tt, slow and fast with 1 us,
+100 us and 10 ms ramps. With PD high the three draw only MSHL's off
+current. The planted fault shifter_pulldown_side is no longer caught,
+because the latch now comes up with PD low with MSHK on either side; it
+stays in as a listed miss, and the chain left at the lv length
+(chain_lv_length) is the variant's caught fault, with 1.31 uA against the
+1 uA of startup_idle at tt.

@@ -23,7 +23,9 @@ extracted with wire resistance and capacitance, the start-up and cascode
 bias with capacitance only, and the filter and bank schematic, except
 R5-6 to R5-8, whose outcomes are from the whole generator drawn: every leaf
 extracted in signoff/mudgm.toml with the top's routing loads, and the macro
-extracted flat in signoff/mudgm_top.toml, in the clean-clone CI run.
+extracted flat in signoff/mudgm_top.toml, in the clean-clone CI run. A
+sixth round (R6) read the plan of the 3.3 V variant mudgm_hv; its outcomes
+are from the variant's schematic netlists with estimated wire loads.
 
 1. Findings
 ===========
@@ -369,3 +371,44 @@ The table below holds one row for each finding.
      - pd_supply at most 0.246 uA (tt) and 0.020 uA (slow), pd_supply_fast
        9.73 uA, the same after a brown-out (``signoff run``); the budget of
        ``make budget`` gives 0.246, 0.0198 and 9.73 uA on the schematic.
+   * - R6-1
+     - mudgm_hv's PD level shifter has no state of its own while VDDL is
+       absent, so it could hold the core parked in a mixed state.
+     - serious
+     - A weak 0.3u/10u pull-down MSHK on pdh, gated by active so that it
+       draws nothing; the inputs overpower the pull-ups 16:1. A 10 ms
+       VDDH ramp without VDDL still came up parked at fast, so an off
+       PMOS leaker MSHL into active and MOS capacitors MSHCA (active to
+       VDDH) and MSHCB (pdh to VSS) set the shifter's race
+       (doc/design_failures.rst note 43).
+     - ``signoff run signoff/mudgm_hv.toml``: VDDL held at 0 through 1 us,
+       100 us and 10 ms VDDH ramps, outputs at least 14.40 uA at code 0
+       (slow), awake at least 99.99 % of VDDH, sleep at most 0.0051 %;
+       VDDL 20 us before and after VDDH and a 10 us dip with PD low and
+       high, each output within 0.077 %, at tt, slow and fast. ``make
+       crossings`` at ss, 0 C, VDDL 1.08 V, VDDH 3.63 V: every power-down
+       and VDDL row met (runs/crossings_hv.txt). A dip with PD high keeps
+       PD high through the dip (datasheet Section 11).
+   * - R6-2
+     - An lv-length chain at VDDH draws too much, and a 1/10 sense copy
+       never releases the kick at ff, 0 C, 3.63 V.
+     - serious
+     - Chain of 24 hv devices of 0.3u/10u, only MSD1 gated by awake; sense
+       copy MSP 30u/3u and MSPC 30u/0.5u, a quarter of MP1 and MPC1.
+     - startup_idle at most 0.46 uA (fast) in ``signoff run``. Release
+       ratio 11.6 to 15.6 at the three corners, and 5.31 at ff, wcs, 0 C,
+       3.63 V, code 0 in ``make crossings`` (3.57 uA in the copy against
+       0.67 uA in the chain). The planted fault chain_lv_length (eight
+       devices) fails startup_idle with 1.37 uA at fast.
+   * - R6-3
+     - The kit's hv figures (3.3 V in the model header, 3.0 V and 1.6 V in
+       the safe-operating table) lie below VDDH at fast, and the lv
+       output-stack pulls would put VDDH across one device.
+     - serious
+     - Parked gates only, no pulls on the output stacks' middle nodes; the
+       terminal voltages recorded beside the kit's figures.
+     - Power-down rows at tt, slow and fast: outputs at most 0.60 nA,
+       supply at most 0.0080 uA. ``make stress`` (runs/stress_hv.txt) at
+       fast in six states: at most 3.63 V on every terminal pair and
+       2.07 V from source to bulk, in the datasheet's Section 11 beside the
+       kit's figures, which the logic nodes and parked cascodes exceed.

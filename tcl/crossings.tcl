@@ -60,14 +60,17 @@ switch $variant {
         }
         # slow_hot trims at ss, wcs and 2.97 V like the slow corner, so its
         # power-down benches run at the slow corner's code. The release
-        # crossing runs at code 0 and with wcs resistors, where the core
+        # bench runs at code 0 and with wcs resistors, where the core
         # current and so the sense copy's current are smallest against the
-        # strongest pull-down chain.
+        # strongest pull-down chain. Code 0 carries about 14 uA there, below
+        # the 16 uA floor of rows startup_alive and function, so the kick
+        # and start-up benches run at the corner's picked code.
         set runs [list \
             slow_bcs     picked $plain \
             fast_wcs     picked $plain \
             slow_hot     picked [concat $plain $powerdown] \
-            fast_release 0      {kick startup release} \
+            fast_release picked {kick startup} \
+            fast_release 0      {release} \
             slow_shifter picked [concat {pd pd_ramp} $sequencing]]
         set limits {
             pd          idd_ua        max 1

@@ -22,9 +22,9 @@ T {Sense copy at a quarter of the core
 current. MSP is a quarter of MP1 (120u/3u)
 and MSPC a quarter of MPC1 (120u/0.5u), so
 the copy sits at the core's own Vsd. At ff,
-0 C, 3.63 V and code 0 it carries 6.6 times
-the chain's current with wcs resistors and
-8.1 times with bcs, with the loop running} 40 -720 0 0 0.3 0.3 {}
+0 C, 3.63 V and code 0, with wcs resistors
+and the loop running, it carries 5.3 times
+the chain's current (make crossings)} 40 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -640 0 0 {name=MSP l=3u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -670 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 580 -640 0 0 {name=l2 lab=vp}
@@ -242,10 +242,35 @@ C {lab_pin.sym} 2760 -790 0 1 {name=l51 lab=pdh}
 C {lab_pin.sym} 2760 -820 0 1 {name=l52 lab=vdd}
 
 T {Pull-down on pdh, 0.3u/10u. With VDDL
-absent nothing pulls active low, so MSHP1
-lifts it with VDDH and MSHK sets PD low.
+absent nothing pulls active low; once it is
+up, MSHK sets PD low and MSHP1 holds it.
 Its gate is active, so it draws nothing
 once MSHN1 has pulled active down} 2400 -560 0 0 0.25 0.25 {}
+T {With VDDL absent the shifter's state is a
+race. MSHL, an off PMOS (2u/0.4u, gate at
+VDDH), leaks into active more than MSHN1
+leaks out, for slow ramps when hot; MSHCA
+(gate on active) and MSHCB (gate on pdh),
+40 um2 each, couple active to VDDH and pdh
+to VSS, ten times pdh's own gates to VDDH,
+for ramps when cold. Then active wins and
+MSHK sets PD low. They draw only MSHL's off
+current, with PD high} 2400 -380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -200 0 0 {name=MSHCA l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2760 -230 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 2720 -200 0 0 {name=l78 lab=active}
+C {lab_pin.sym} 2760 -170 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 2760 -200 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 -200 0 0 {name=MSHCB l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3060 -230 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 3020 -200 0 0 {name=l82 lab=pdh}
+C {lab_pin.sym} 3060 -170 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 3060 -200 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2440 -200 0 0 {name=MSHL l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 -230 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 2420 -200 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 2460 -170 0 1 {name=l75 lab=active}
+C {lab_pin.sym} 2460 -200 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2740 -440 0 0 {name=MSHK l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2760 -470 0 1 {name=l53 lab=pdh}
 C {lab_pin.sym} 2720 -440 0 0 {name=l54 lab=active}

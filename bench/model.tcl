@@ -27,16 +27,12 @@ proc fail {message} {
 #  Environment
 # ---------------------------------------------------------------------------
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD
-              SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $env($name)]} {
-        fail "$name $env($name) cannot be read"
-    }
+if {[catch {
+    mudgm::spice::require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR
+        SIGNOFF_VDD SIGNOFF_CORNER} \
+        {SIGNOFF_HEADER SIGNOFF_NETLIST}
+} message]} {
+    fail $message
 }
 foreach tool {ngspice iverilog vvp verilator} {
     if {[auto_execok $tool] eq ""} {

@@ -30,16 +30,12 @@ proc fail {message} {
 #  Environment
 # ---------------------------------------------------------------------------
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD
-              SIGNOFF_CORNER SIGNOFF_VDDL SIGNOFF_TRIM} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; the bench serves mudgm_hv only"
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $env($name)]} {
-        fail "$name $env($name) cannot be read"
-    }
+if {[catch {
+    mudgm::spice::require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR
+        SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_VDDL SIGNOFF_TRIM} \
+        {SIGNOFF_HEADER SIGNOFF_NETLIST} "; the bench serves mudgm_hv only"
+} message]} {
+    fail $message
 }
 set work [file normalize $env(SIGNOFF_DIR)]
 file mkdir $work

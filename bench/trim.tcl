@@ -31,16 +31,12 @@ proc fail {message} {
 #  Environment
 # ---------------------------------------------------------------------------
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP
-              SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $env($name)]} {
-        fail "$name $env($name) cannot be read"
-    }
+if {[catch {
+    mudgm::spice::require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR
+        SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_CORNER} \
+        {SIGNOFF_HEADER SIGNOFF_NETLIST}
+} message]} {
+    fail $message
 }
 set work [file normalize $env(SIGNOFF_DIR)]
 file mkdir $work

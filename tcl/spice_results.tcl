@@ -15,6 +15,26 @@ namespace eval mudgm::spice {
 }
 
 # ---------------------------------------------------------------------------
+#  Command bench environment
+# ---------------------------------------------------------------------------
+
+# Fails unless each variable NAMES is set and not empty, and each of
+# READABLE names a readable file. NOTE follows the message of a missing one.
+proc mudgm::spice::require_env {names readable {note ""}} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set$note"
+        }
+    }
+    foreach name $readable {
+        if {![file readable $env($name)]} {
+            error "$name $env($name) cannot be read"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
 #  Rows from log text
 # ---------------------------------------------------------------------------
 

@@ -114,4 +114,38 @@ test failure-warning {a model warning is not a failure} -body {
     mudgm::spice::rows "OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\ngmrow 27 2.9e-04\n" gmrow 2
 } -result {{27 2.9e-04}}
 
+# ---------------------------------------------------------------------------
+#  require_env
+# ---------------------------------------------------------------------------
+
+test env-missing {an unset variable is named, with the note} -setup {
+    unset -nocomplain ::env(MUDGM_TEST_A)
+} -body {
+    mudgm::spice::require_env {MUDGM_TEST_A} {} "; for the test"
+} -returnCodes error -result {MUDGM_TEST_A is not set; for the test}
+
+test env-empty {an empty variable counts as unset} -setup {
+    set ::env(MUDGM_TEST_A) ""
+} -body {
+    mudgm::spice::require_env {MUDGM_TEST_A} {}
+} -cleanup {
+    unset -nocomplain ::env(MUDGM_TEST_A)
+} -returnCodes error -result {MUDGM_TEST_A is not set}
+
+test env-unreadable {a file that cannot be read} -setup {
+    set ::env(MUDGM_TEST_A) /nonexistent/header.spice
+} -body {
+    mudgm::spice::require_env {MUDGM_TEST_A} {MUDGM_TEST_A}
+} -cleanup {
+    unset -nocomplain ::env(MUDGM_TEST_A)
+} -returnCodes error -result {MUDGM_TEST_A /nonexistent/header.spice cannot be read}
+
+test env-present {set variables and a readable file pass} -setup {
+    set ::env(MUDGM_TEST_A) [info script]
+} -body {
+    mudgm::spice::require_env {MUDGM_TEST_A} {MUDGM_TEST_A}
+} -cleanup {
+    unset -nocomplain ::env(MUDGM_TEST_A)
+} -result {}
+
 cleanupTests

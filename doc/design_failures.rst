@@ -608,7 +608,10 @@ VSS, ten times pdh's own gate area to VDDH. Active then follows VDDH from
 the start of the ramp at slow, and leaks up at fast. Every VDDL sequencing,
 power-down and brown-out row is met at tt, slow and fast with 1 us,
 100 us and 10 ms ramps. With PD high the three draw only MSHL's off
-current. The planted fault shifter_pulldown_side is no longer caught,
+current. A 30-sample mismatch run of the 10 ms ramp without VDDL, made
+with signoff sim on a configuration that adds samples = 30 to the
+vddl_absent_alive row and that is not kept, found every sample alive, at
+least 13.73 uA at slow and 22.91 uA at fast, with awake at VDDH. The planted fault shifter_pulldown_side is no longer caught,
 because the latch now comes up with PD low with MSHK on either side; it
 stays in as a listed miss, and the chain left at the lv length
 (chain_lv_length) is the variant's caught fault, with 1.31 uA against the

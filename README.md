@@ -156,7 +156,7 @@ never the top, since a listed parent would hide their layouts.
 `make crossings` repeats every bench at ss with bcs resistors (0 C), ff
 with wcs resistors (110 C), ff with bcs resistors (110 C) and ss with wcs
 resistors (110 C), all at 1.08 V and each trimmed first, and records the
-result in runs/crossings.txt (22 min 14 s beside `make mismatch`). Every
+result in runs/crossings.txt (21 min 23 s with JOBS=4 beside `make budget`). Every
 binding row is met there. The stretch row psr_1mhz is missed at ss with bcs
 resistors, at 2.70 uA/V on the sources, because of vpf's coupling to vss
 and vnf in the drawn filter, and is listed as open; it is at most
@@ -215,7 +215,8 @@ The table below is from `signoff run signoff/mudgm_hv.toml` (3 min 2 s on
 wcs, 2.97 V, VDDL 1.08 V, 0 C) and fast (ff, bcs, 3.63 V, VDDL 1.32 V,
 110 C), all at code 8. Every row ran on the schematic netlists of the five
 leaves with the top's estimated loads, which the Netlist column calls
-schematic. The rows below function_tt to psr_1mhz are the project's own.
+schematic. The locked rows run from function_tt to psr_1mhz; the rows after
+them are the project's own.
 
 | Row                     | Limit            | Worst    | Corner      | Netlist   | Status          |
 |-------------------------|------------------|----------|-------------|-----------|-----------------|

@@ -26,14 +26,16 @@ xsink3 isnk3 load s3 mudgm_sink_consumer
 xsrc0  isrc0 s4      mudgm_source_consumer
 xsrc1  isrc1 s5      mudgm_source_consumer
 
-* Backward Euler. With second-order gear, mudgm_hv at ss with bcs
-* passives, 2.97 V, 0 C and code 3 stopped on "timestep too small" at node
-* vdd 0.28 us after the ramp, as the shifter's coupling devices settled.
-.options method=gear maxord=1 reltol=1e-4
+* Same integration settings as the startup bench. The step is held to
+* 0.2 us: with free steps, mudgm_hv at ss with bcs passives, 2.97 V, 0 C and
+* code 3 stopped on "timestep too small" at node vdd 0.28 us after the ramp,
+* as the shifter's coupling devices settled, and mudgm's run took 49 s at tt
+* against 19 s with the bound, to the same figure.
+.options method=gear reltol=1e-4
 
 .control
 save v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) i(vstart)
-tran 50n 81u
+tran 50n 81u 0 0.2u
 meas tran start_a avg i(vstart) from=60u to=80u
 
 let alive = 1

@@ -616,3 +616,15 @@ because the latch now comes up with PD low with MSHK on either side; it
 stays in as a listed miss, and the chain left at the lv length
 (chain_lv_length) is the variant's caught fault, with 1.31 uA against the
 1 uA of startup_idle at tt.
+
+44. The kick bench stopped at a crossing of mudgm_hv
+====================================================
+
+With the shifter's coupling devices of note 43 in place, the kick bench of
+``make crossings`` at ss with bcs passives, 2.97 V, 0 C and code 3 stopped
+on "timestep too small" at node vdd 0.28 us after the 1 us ramp. Backward
+Euler ran through, but made mudgm's kick runs half as long again (75 s
+against 49 s at tt, extracted). The bench now bounds the step to 0.2 us
+with second-order gear, as the VDDL benches do: the crossing runs and
+gives 0.343 uA, and mudgm's run takes 19 s at tt, with the same figure to
+six digits at every corner.

@@ -1142,7 +1142,8 @@ The corners are tt (3.3 V, VDDL 1.2 V, 27 C), slow (ss with wcs passives,
 2.97 V, VDDL 1.08 V, 0 C) and fast (ff with bcs passives, 3.63 V, VDDL
 1.32 V, 110 C), all at code 8. Each figure is the worst over every output
 and the three corners from ``signoff run signoff/mudgm_hv.toml`` on the
-schematic; README Section 4 lists every row with its corner.
+schematic, in the clean-clone CI run; README Section 4 lists every row
+with its corner.
 
 ==========================  =================  ===========  ======
 Row                         Limit              Worst        Corner

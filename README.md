@@ -66,7 +66,7 @@ datasheet, with the trim, the application, the layout and the model.
 ## 3 Results
 
 The table below is from `signoff run signoff/mudgm.toml` in `.ci/run` on a
-clean clone, which took 22 min 43 s for all seven configurations, at the locked
+clean clone, which took 27 min 59 s for all eight configurations, at the locked
 corners tt (1.2 V, 27 C, code 8), slow (ss, wcs, 1.08 V, 0 C, code 11) and
 fast (ff, bcs, 1.32 V, 110 C, code 4). Every row ran with all five leaves
 extracted from their layouts, the core with wire resistance and capacitance
@@ -210,10 +210,10 @@ wire loads estimated from mudgm's drawn top. Its layout is not drawn yet.
 | ISNK[3:0] | output    | 20 uA sinks, current flows into the pin                      |
 | ISRC[1:0] | output    | 20 uA sources, current flows out of the pin                  |
 
-The table below is from `signoff run signoff/mudgm_hv.toml` (3 min 2 s on
-8 cores), at the locked corners tt (3.3 V, VDDL 1.2 V, 27 C), slow (ss,
-wcs, 2.97 V, VDDL 1.08 V, 0 C) and fast (ff, bcs, 3.63 V, VDDL 1.32 V,
-110 C), all at code 8. Every row ran on the schematic netlists of the five
+The table below is from `signoff run signoff/mudgm_hv.toml` in the same
+clean-clone CI run (130 s of rows and 63 s of faults), at the locked
+corners tt (3.3 V, VDDL 1.2 V, 27 C), slow (ss, wcs, 2.97 V, VDDL 1.08 V,
+0 C) and fast (ff, bcs, 3.63 V, VDDL 1.32 V, 110 C), all at code 8. Every row ran on the schematic netlists of the five
 leaves with the top's estimated loads, which the Netlist column calls
 schematic. The locked rows run from function_tt to psr_1mhz; the rows after
 them are the project's own.

@@ -1274,6 +1274,8 @@ code 8, where function is met. Each step raises the output by 1.97 to
 2.90 % at tt. model/mudgm.sv is the model of the variant as well, with its
 own fitted figures: the model bench fits the law of Section 8 over VDDH
 2.97 to 3.63 V and compares it with 96 transistor points at each corner.
+The figures below are from ``signoff run`` in the clean-clone CI run, on
+the schematic.
 
 ======  =======  =========  =======  =======  ==========  ===========
 Corner  Vnom     I8 sink    a        b        s           Worst error

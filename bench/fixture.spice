@@ -69,6 +69,21 @@ rbit2 bit2 trim2 1k
 rbit3 bit3 trim3 1k
 .ends
 
+* The same pins following a logic rail, as a register on VDDL would drive them
+* while that rail ramps, dips or is absent (the VDDL sequencing benches). Each
+* bit's braces stand in parentheses: ngspice pastes a brace expression into a
+* B-source without them, which gave bit 0 of code 8 as -8 V.
+.subckt mudgm_trim_follow rail trim0 trim1 trim2 trim3 params: code=8
+bbit0 bit0 0 v = v(rail) * ({code - 2 * floor(code / 2)})
+bbit1 bit1 0 v = v(rail) * ({floor(code / 2) - 2 * floor(code / 4)})
+bbit2 bit2 0 v = v(rail) * ({floor(code / 4) - 2 * floor(code / 8)})
+bbit3 bit3 0 v = v(rail) * ({floor(code / 8)})
+rbit0 bit0 trim0 1k
+rbit1 bit1 trim1 1k
+rbit2 bit2 trim2 1k
+rbit3 bit3 trim3 1k
+.ends
+
 * ---------------------------------------------------------------------------
 *  Power-down pin, held low through 1 kohm
 * ---------------------------------------------------------------------------

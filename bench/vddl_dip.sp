@@ -19,18 +19,7 @@ vlow    supplyl 0 pwl(0 0 1u 0 2u {vddl} 200u {vddl} 210u 0 220u 0 230u {vddl})
 rlow    supplyl vddl 10
 
 * TRIM and PD come from logic on VDDL, so each follows that rail
-.param trim_bit0={trim - 2 * floor(trim / 2)}
-.param trim_bit1={floor(trim / 2) - 2 * floor(trim / 4)}
-.param trim_bit2={floor(trim / 4) - 2 * floor(trim / 8)}
-.param trim_bit3={floor(trim / 8)}
-btrim0  bit0 0 v = v(supplyl) * {trim_bit0}
-btrim1  bit1 0 v = v(supplyl) * {trim_bit1}
-btrim2  bit2 0 v = v(supplyl) * {trim_bit2}
-btrim3  bit3 0 v = v(supplyl) * {trim_bit3}
-rtrim0  bit0 trim0 1k
-rtrim1  bit1 trim1 1k
-rtrim2  bit2 trim2 1k
-rtrim3  bit3 trim3 1k
+xtrim   supplyl trim0 trim1 trim2 trim3 mudgm_trim_follow code={trim}
 vasleep asleep 0 pwl(0 0 100u 0 {100u + 10n} {powerdown} 350u {powerdown} {350u + 10n} 0)
 bpd     pdlevel 0 v = v(supplyl) * v(asleep)
 rpd     pdlevel pd 1k

@@ -19,18 +19,7 @@ vlow    supplyl 0 pwl(0 0 {low_start} 0 {low_start + 1u} {vddl})
 rlow    supplyl vddl 10
 
 * TRIM comes from a register on VDDL, so each bit follows that rail
-.param trim_bit0={trim - 2 * floor(trim / 2)}
-.param trim_bit1={floor(trim / 2) - 2 * floor(trim / 4)}
-.param trim_bit2={floor(trim / 4) - 2 * floor(trim / 8)}
-.param trim_bit3={floor(trim / 8)}
-btrim0  bit0 0 v = v(supplyl) * {trim_bit0}
-btrim1  bit1 0 v = v(supplyl) * {trim_bit1}
-btrim2  bit2 0 v = v(supplyl) * {trim_bit2}
-btrim3  bit3 0 v = v(supplyl) * {trim_bit3}
-rtrim0  bit0 trim0 1k
-rtrim1  bit1 trim1 1k
-rtrim2  bit2 trim2 1k
-rtrim3  bit3 trim3 1k
+xtrim   supplyl trim0 trim1 trim2 trim3 mudgm_trim_follow code={trim}
 xpd     pd mudgm_pd_low
 
 xdut    vddh vddl 0 pd trim0 trim1 trim2 trim3 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 mudgm_hv

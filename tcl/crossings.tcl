@@ -168,9 +168,12 @@ foreach {corner code benches} $runs {
             if {[catch {mudgm::runs::figure $line $figure} values]} {
                 fail "$corner: $values"
             }
-            # The run's name as signoff printed it, with its at values
+            # The run's name as signoff printed it, with its at values. A
+            # shown bench's line above already holds the figure.
             set run [lindex [split $line :] 0]
-            lappend lines "  $run: $figure=[join $values ..]"
+            if {$bench ni $shown} {
+                lappend lines "  $run: $figure=[join $values ..]"
+            }
             foreach value $values {
                 if {($bound eq "max" && $value > $limit)
                         || ($bound eq "min" && $value < $limit)} {
